@@ -1,0 +1,474 @@
+# mat: matched layout primitives for Magic on sky130A.
+# Each command checks all its options, draws one cell from the kit's device
+# generators and our own wiring, labels its ports on metal, writes a SPICE
+# view of the devices it meant to draw and returns a dict of the result.
+# Coordinates are handled as integers of the 5 nm grid inside this package.
+
+package require Tcl 8.6
+package provide mat 0.1
+
+namespace eval mat {
+    variable home [file dirname [file normalize [info script]]]
+    variable build build
+    variable block prims
+}
+
+source [file join $mat::home rules.tcl]
+
+# Session settings
+proc mat::setup {args} {
+    variable build
+    variable block
+    foreach {key value} $args {
+        switch -- $key {
+            -build { set build $value }
+            -block { set block $value }
+            default { error "mat::setup: unknown option $key" }
+        }
+    }
+    return [list -build $build -block $block]
+}
+
+proc mat::outdir {kind} {
+    variable build
+    variable block
+    set dir [file normalize [file join $build $block $kind]]
+    file mkdir $dir
+    return $dir
+}
+
+# Option parsing.  The spec is a list of {option kind default}, where a
+# default of "required" marks an option that must be given.
+proc mat::parse_options {cmd argv spec} {
+    set opts [dict create]
+    set kinds [dict create]
+    foreach entry $spec {
+        lassign $entry opt kind default
+        dict set kinds $opt $kind
+        if {$kind eq "flag"} {
+            dict set opts $opt 0
+        } elseif {$default ne "required"} {
+            dict set opts $opt $default
+        }
+    }
+    set i 0
+    while {$i < [llength $argv]} {
+        set opt [lindex $argv $i]
+        if {![dict exists $kinds $opt]} {
+            error "$cmd: unknown option '$opt' (known: [join [dict keys $kinds] {, }])"
+        }
+        set kind [dict get $kinds $opt]
+        if {$kind eq "flag"} {
+            dict set opts $opt 1
+            incr i
+            continue
+        }
+        if {$i + 1 >= [llength $argv]} {
+            error "$cmd: option $opt needs a value"
+        }
+        dict set opts $opt [check_value $cmd $opt $kind [lindex $argv [expr {$i + 1}]]]
+        incr i 2
+    }
+    foreach entry $spec {
+        lassign $entry opt kind default
+        if {$default eq "required" && ![dict exists $opts $opt]} {
+            error "$cmd: option $opt is required"
+        }
+    }
+    return $opts
+}
+
+proc mat::check_value {cmd opt kind value} {
+    switch -- $kind {
+        name {
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+                error "$cmd: $opt must be a cell name of letters, digits and _, got '$value'"
+            }
+        }
+        dev {
+            if {![regexp {^[a-z0-9_]+$} $value]} {
+                error "$cmd: $opt must name a kit device such as nfet_01v8, got '$value'"
+            }
+        }
+        length {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "$cmd: $opt must be a positive length in microns, got '$value'"
+            }
+        }
+        count {
+            if {![string is integer -strict $value] || $value < 1} {
+                error "$cmd: $opt must be a positive whole number, got '$value'"
+            }
+        }
+        count0 {
+            if {![string is integer -strict $value] || $value < 0} {
+                error "$cmd: $opt must be a whole number of zero or more, got '$value'"
+            }
+        }
+        pattern {
+            if {![regexp {^[A-Za-z]+$} $value]} {
+                error "$cmd: $opt must be a string of device letters such as ABBA, got '$value'"
+            }
+            set value [string toupper $value]
+        }
+        current {
+            set amps [si_value $value]
+            if {$amps eq {} || $amps <= 0} {
+                error "$cmd: $opt must be a positive current in amperes, such as 5m, got '$value'"
+            }
+            set value $amps
+        }
+        default {
+            error "$cmd: internal: unknown option kind $kind"
+        }
+    }
+    return $value
+}
+
+# A number with an optional SPICE scale suffix, or {} when it is not one
+proc mat::si_value {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
+    if {![regexp -nocase {^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumk])?$} $text -> mant suffix]} {
+        return {}
+    }
+    set suffix [string tolower $suffix]
+    if {$suffix eq {}} {
+        return [expr {double($mant)}]
+    }
+    return [expr {$mant * [dict get $scale $suffix]}]
+}
+
+# Kit device and size checks shared by the MOS primitives
+proc mat::check_mos {cmd dev w l} {
+    if {[info commands ::sky130::sky130_fd_pr__${dev}_draw] eq {}} {
+        error "$cmd: -dev $dev is not a device of the kit"
+    }
+    if {$dev ni $mat::rules::mos18} {
+        error "$cmd: -dev $dev is not a 1.8 V MOS device (use one of [join $mat::rules::mos18 {, }])"
+    }
+    lassign [rules::mos_min $dev] wmin lmin
+    if {$w < $wmin - 1e-9} {
+        error "$cmd: -w $w is below the kit minimum of $wmin um for $dev"
+    }
+    if {$l < $lmin - 1e-9} {
+        error "$cmd: -l $l is below the kit minimum of $lmin um for $dev"
+    }
+    return [list [snap_um $w] [snap_um $l]]
+}
+
+proc mat::polarity {dev} {
+    return [string index $dev 0]
+}
+
+# Grid conversions: microns to grid integers and back
+proc mat::u {um} {
+    return [expr {int(round($um / $rules::grid))}]
+}
+
+proc mat::um {units} {
+    return [expr {double(round($units)) / round(1.0 / $rules::grid)}]
+}
+
+proc mat::snap_um {um} {
+    return [um [u $um]]
+}
+
+proc mat::rect_um {rect} {
+    set out {}
+    foreach v $rect {
+        lappend out [um $v]
+    }
+    return $out
+}
+
+# Drawing in grid units in the edit cell
+proc mat::setbox {x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+}
+
+proc mat::paint {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    magic::paint $layer
+}
+
+proc mat::via1 {x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    sky130::via1_draw
+}
+
+proc mat::via2 {x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    sky130::via2_draw
+}
+
+proc mat::mcon {x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    sky130::mcon_draw
+}
+
+# Cuts that Magic will place in a contact area of the given extent
+proc mat::cuts_across {extent size space border} {
+    set n [expr {int(floor(($extent - 2 * $border + $space + 1e-9) / ($size + $space)))}]
+    return [expr {max($n, 0)}]
+}
+
+# Extent of a contact area that holds n cuts in a line
+proc mat::cut_extent {n size space border} {
+    return [expr {2 * $border + $n * $size + ($n - 1) * $space}]
+}
+
+# A port label on metal; returns the port entry of the result dict
+proc mat::port {name layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    magic::label $name c $layer
+    magic::port make
+    return [dict create layer $layer rect [rect_um [list $x1 $y1 $x2 $y2]]]
+}
+
+# A body tap strip.  Returns the metal1 rectangle over it.
+proc mat::tap_strip {pol x1 y1 x2 y2} {
+    if {$pol eq "n"} {
+        set contact psc
+        set diff psd
+    } else {
+        set contact nsc
+        set diff nsd
+    }
+    set cut [u [rules::get mcon.size]]
+    set horizontal [expr {($x2 - $x1) >= ($y2 - $y1)}]
+    if {$horizontal} {
+        set ym [expr {($y1 + $y2) / 2}]
+        set c1 [expr {$ym - $cut / 2}]
+        set c2 [expr {$c1 + $cut}]
+        paint $diff $x1 $y1 $x2 $y2
+        paint $contact [expr {$x1 + 24}] $c1 [expr {$x2 - 24}] $c2
+        paint li [expr {$x1 + 8}] $c1 [expr {$x2 - 8}] $c2
+        mcon [expr {$x1 + 24}] $c1 [expr {$x2 - 24}] $c2
+        return [list [expr {$x1 + 12}] [expr {$c1 - 6}] [expr {$x2 - 12}] [expr {$c2 + 6}]]
+    }
+    set xm [expr {($x1 + $x2) / 2}]
+    set c1 [expr {$xm - $cut / 2}]
+    set c2 [expr {$c1 + $cut}]
+    paint $diff $x1 $y1 $x2 $y2
+    paint $contact $c1 [expr {$y1 + 24}] $c2 [expr {$y2 - 24}]
+    paint li $c1 [expr {$y1 + 8}] $c2 [expr {$y2 - 8}]
+    mcon $c1 [expr {$y1 + 24}] $c2 [expr {$y2 - 24}]
+    return [list [expr {$c1 - 6}] [expr {$y1 + 12}] [expr {$c2 + 6}] [expr {$y2 - 12}]]
+}
+
+# Start a new, empty cell for a primitive
+proc mat::begin_cell {cmd name} {
+    if {[cellname list exists $name] ne "0" && [cellname list exists $name] ne {}} {
+        error "$cmd: a cell named $name exists already"
+    }
+    cellname create $name
+    load $name -silent
+    snap internal
+    box values 0 0 0 0
+}
+
+proc mat::end_cell {name} {
+    select clear
+    cellname filepath $name [outdir mag]
+    writeall force $name
+}
+
+# Draw one kit MOS device with the kit's generator in a cell of its own and
+# read back its geometry from the saved view.  Returns a dict with the cell
+# name, bounding box, gate rectangles, source/drain columns and the gate
+# contact pad rows, all in grid units about the device's own origin.
+proc mat::mos_cell {dev params} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$dev {*}$params]
+    set path [file join [outdir mag] $cell.mag]
+    if {![file exists $path]} {
+        cellname filepath $cell [outdir mag]
+        writeall force $cell
+    }
+    set geom [read_mag $path]
+    dict set geom cell $cell
+    return [mos_geometry $geom]
+}
+
+# Rectangles of a .mag file by layer
+proc mat::read_mag {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set layers [dict create]
+    set layer {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            dict lappend layers $layer [list $x1 $y1 $x2 $y2]
+        }
+    }
+    return [dict create layers $layers]
+}
+
+proc mat::mos_geometry {geom} {
+    set layers [dict get $geom layers]
+    set gates {}
+    set diffc {}
+    foreach layer [dict keys $layers] {
+        if {[regexp {^[np]mos} $layer] || [regexp {^[np]fet} $layer]} {
+            lappend gates {*}[dict get $layers $layer]
+        }
+        if {[regexp {^[np]diffc$} $layer]} {
+            lappend diffc {*}[dict get $layers $layer]
+        }
+    }
+    if {[llength $gates] == 0 || [llength $diffc] == 0} {
+        error "mat: no gate or diffusion contact found in [dict get $geom cell]"
+    }
+    set gates [lsort -integer -index 0 $gates]
+    set diffc [lsort -integer -index 0 $diffc]
+    set all {}
+    dict for {layer rects} $layers {
+        if {$layer ne "checkpaint"} {
+            lappend all {*}$rects
+        }
+    }
+    set bbox [bbox_of $all]
+
+    # Diffusion edge from the gates, pad rows above and below it
+    set dy1 [lindex [lindex $gates 0] 1]
+    set dy2 [lindex [lindex $gates 0] 3]
+    set pads_top {}
+    set pads_bot {}
+    if {[dict exists $layers polycont]} {
+        foreach r [dict get $layers polycont] {
+            if {[lindex $r 1] >= $dy2} {
+                lappend pads_top $r
+            } else {
+                lappend pads_bot $r
+            }
+        }
+    }
+    set m1cols {}
+    foreach c $diffc {
+        set cx [expr {([lindex $c 0] + [lindex $c 2]) / 2}]
+        set hits {}
+        foreach r [dict get $layers metal1] {
+            if {[lindex $r 0] <= $cx && [lindex $r 2] >= $cx
+                    && [lindex $r 1] < $dy2 && [lindex $r 3] > $dy1} {
+                lappend hits $r
+            }
+        }
+        set best [bbox_of $hits]
+        if {$best eq {}} {
+            error "mat: no metal1 over a source/drain contact in [dict get $geom cell]"
+        }
+        lappend m1cols $best
+    }
+    dict set geom bbox $bbox
+    dict set geom gates $gates
+    dict set geom diff [list $dy1 $dy2]
+    dict set geom columns $m1cols
+    dict set geom pads_top $pads_top
+    dict set geom pads_bot $pads_bot
+    return $geom
+}
+
+proc mat::bbox_of {rects} {
+    set first 1
+    foreach r $rects {
+        lassign $r a b c d
+        if {$first} {
+            lassign $r x1 y1 x2 y2
+            set first 0
+            continue
+        }
+        set x1 [expr {min($x1, $a)}]
+        set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]
+        set y2 [expr {max($y2, $d)}]
+    }
+    if {$first} {
+        return {}
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc mat::shift {rect dx dy} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# Place a device cell with its origin at (x, y) in the edit cell
+proc mat::place {geom x y} {
+    box values 0 0 0 0
+    getcell [dict get $geom cell] child 0 0 parent $x $y
+    select clear
+}
+
+# Join the gate contact pads of one placed device into one bar of poly,
+# local interconnect and metal1.  Side is top or bot.  Returns the
+# metal1 bar in edit-cell grid units.
+proc mat::gate_bar {geom x y side} {
+    set pads [dict get $geom pads_$side]
+    if {[llength $pads] == 0} {
+        error "mat: device [dict get $geom cell] has no gate contacts on its $side side"
+    }
+    lassign [bbox_of $pads] px1 py1 px2 py2
+    set gx1 [lindex [lindex [dict get $geom gates] 0] 0]
+    set gx2 [lindex [lindex [dict get $geom gates] end] 2]
+    set x1 [expr {min($px1, $gx1)}]
+    set x2 [expr {max($px2, $gx2)}]
+    set ps [u [rules::get mcon.size]]
+    set poly_over [expr {[u 0.08]}]
+    set m1_over [expr {[u 0.03]}]
+    paint poly [expr {$x + $x1 - 0}] [expr {$y + $py1 - $poly_over}] \
+        [expr {$x + $x2}] [expr {$y + $py2 + $poly_over}]
+    paint li [expr {$x + $px1 - [u 0.08]}] [expr {$y + $py1}] \
+        [expr {$x + $px2 + [u 0.08]}] [expr {$y + $py2}]
+    set bar [list [expr {$x + $px1 - [u 0.06]}] [expr {$y + $py1 - $m1_over}] \
+        [expr {$x + $px2 + [u 0.06]}] [expr {$y + $py2 + $m1_over}]]
+    paint m1 {*}$bar
+    return $bar
+}
+
+# SPICE view of the devices a primitive meant to draw.  Each device is
+# {name drain gate source body model w l m}.
+proc mat::write_spice {cell ports devices {comment {}}} {
+    set path [file join [outdir spice] $cell.spice]
+    set f [open $path w]
+    puts $f "* $cell, written by the mat package$comment"
+    puts $f ".subckt $cell [join $ports { }]"
+    foreach d $devices {
+        lassign $d name dn gn sn bn model w l m
+        puts $f [format "X%s %s %s %s %s sky130_fd_pr__%s w=%s l=%s m=%d" \
+            $name $dn $gn $sn $bn $model [fmt $w] [fmt $l] $m]
+    }
+    puts $f ".ends"
+    close $f
+    return $path
+}
+
+proc mat::fmt {value} {
+    set text [format %.4f $value]
+    set text [string trimright [string trimright $text 0] .]
+    return $text
+}
+
+# Centroid of a set of points given as {x y} in grid units, in microns
+proc mat::centroid {points} {
+    set sx 0.0
+    set sy 0.0
+    foreach p $points {
+        set sx [expr {$sx + [lindex $p 0]}]
+        set sy [expr {$sy + [lindex $p 1]}]
+    }
+    set n [llength $points]
+    return [list [expr {$sx / $n * $rules::grid}] [expr {$sy / $n * $rules::grid}]]
+}
+
+proc mat::rect_center {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+source [file join $mat::home pair.tcl]
+source [file join $mat::home passarray.tcl]

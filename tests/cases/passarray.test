@@ -1,0 +1,102 @@
+# Unit tests of mat::passarray: refusals, the strap limit and a hand check of the sizing
+
+namespace import -force ::tcltest::test
+
+proc pass_args {name args} {
+    set base [dict create -name $name -dev pfet_01v8 -w 2 -nf 16 -l 0.18 -imax 1m]
+    return [dict merge $base $args]
+}
+
+test pass-option-unknown {an unknown option is refused by name} -body {
+    mat::passarray {*}[pass_args qu1] -rows 2
+} -returnCodes error -match glob -result {*unknown option '-rows'*}
+
+test pass-option-name {a missing -name is refused} -body {
+    mat::passarray -dev pfet_01v8 -w 2 -nf 16 -imax 1m
+} -returnCodes error -match glob -result {*-name is required*}
+
+test pass-option-imax {a missing -imax is refused} -body {
+    mat::passarray -name qi0 -dev pfet_01v8 -w 2 -nf 16
+} -returnCodes error -match glob -result {*-imax is required*}
+
+test pass-dev-nokit {a device the kit lacks is refused} -body {
+    mat::passarray {*}[pass_args qk1 -dev nokit]
+} -returnCodes error -match glob -result {*-dev nokit is not a device of the kit*}
+
+test pass-w-kit-past {W below the kit minimum is refused} -body {
+    mat::passarray {*}[pass_args qw1 -w 0.415]
+} -returnCodes error -match glob -result {*-w 0.415 is below the kit minimum*}
+
+test pass-w-strap-past {W one grid step below the strap minimum is refused} -body {
+    mat::passarray {*}[pass_args qw2 -w 1.035 -nf 3 -imax 10u]
+} -returnCodes error -match glob -result {*-w 1.035 is below 1.04 um*}
+
+test pass-w-strap-inside {W at the strap minimum is drawn} -body {
+    dict get [mat::passarray {*}[pass_args qw3 -w 1.04 -nf 3 -imax 10u]] w
+} -result 1.04
+
+test pass-l-past {L one grid step below the kit minimum is refused} -body {
+    mat::passarray {*}[pass_args ql1 -l 0.145]
+} -returnCodes error -match glob -result {*-l 0.145 is below the kit minimum of 0.15*}
+
+test pass-l-default {L defaults to the kit minimum} -body {
+    dict get [mat::passarray -name ql2 -dev pfet_01v8 -w 2 -nf 16 -imax 1m] l
+} -result 0.15
+
+test pass-imax-garbled {a current that is not a number is refused by name} -body {
+    mat::passarray {*}[pass_args qi1 -imax 5x]
+} -returnCodes error -match glob -result {*-imax must be a positive current*'5x'*}
+
+test pass-imax-zero {zero current is refused} -body {
+    mat::passarray {*}[pass_args qi2 -imax 0]
+} -returnCodes error -match glob -result {*-imax must be a positive current*}
+
+test pass-imax-past {a current just past the strap limit is refused} -body {
+    mat::passarray {*}[pass_args qi3 -imax 1.32m]
+} -returnCodes error -match glob -result {*-imax 1.32m *}
+
+test pass-imax-inside {a current just inside the strap limit is drawn} -body {
+    set r [mat::passarray {*}[pass_args qi4 -imax 1.3m]]
+    expr {[dict get $r straps imax_limit_ma] > 1.3 && [dict get $r straps imax_limit_ma] < 1.32}
+} -result 1
+
+test pass-nf-narrow {too few fingers for two stripes are refused by name} -body {
+    mat::passarray {*}[pass_args qn1 -w 1.04 -nf 2 -imax 10u]
+} -returnCodes error -match glob -result {*-nf 2 gives no row*}
+
+test pass-limit-via1 {the via1 stacks are named when they are the weaker straps} -body {
+    mat::passarray {*}[pass_args qv1 -w 1.04 -nf 3 -imax 1m]
+} -returnCodes error -match glob -result {*that the via1 column straps*}
+
+test pass-limit-met1 {the metal1 columns are named when they are the weaker straps} -body {
+    mat::passarray {*}[pass_args qv2 -w 7 -nf 80 -imax 40m]
+} -returnCodes error -match glob -result {*that the met1 column straps*}
+
+test pass-nothing-drawn {no cell is left after a refusal} -body {
+    catch {mat::passarray {*}[pass_args qr1 -imax 9]}
+    expr {[cellname list exists qr1] ni {0 {}}}
+} -result 0
+
+test pass-ports {the ports come in the SPICE order} -body {
+    dict keys [dict get [mat::passarray {*}[pass_args qp1]] ports]
+} -result {D G S B}
+
+# Hand check of the LDO case at 5 mA.  From the kit's technology LEF at
+# 90 C: met3 6.8 mA/um, via 0.29 mA, via2 0.48 mA.  Black's equation with
+# Ea 0.9 eV and n 2 from 90 C to 125 C gives 0.2825.  Per column
+# (two fingers of 80) 0.125 mA needs 0.125 / (0.29 * 0.2825) = 1.53, so
+# two via1 cuts.  Each of the two rows carries 2.5 mA into one stripe,
+# 2.5 / (0.48 * 0.2825) = 18.4, so 19 via2 cuts.  The bars and the single
+# stripe of each net carry 5 mA: 5 / (6.8 * 0.2825) = 2.603 um.
+test pass-hand-ldo {strap sizing of the LDO pass array at 5 mA} -body {
+    set s [dict get [mat::passarray -name qh1 -dev pfet_01v8 -w 7 -nf 80 -l 0.18 -imax 5m] straps]
+    list [dict get $s via1_needed] [dict get $s via2_needed] \
+        [expr {[dict get $s m3_bar_um] >= 2.603 && [dict get $s m3_bar_um] < 2.603 * 1.05}] \
+        [expr {[dict get $s m3_stripe_um] * [dict get $s m3_stripes_per_net] >= 2.603}] \
+        [expr {abs([dict get $s column_ma] - 0.125) < 1e-9}]
+} -result {2 19 1 1 1}
+
+test pass-resistance-budget {the estimated strap resistance of the LDO case is within its share of 5 ohm} -body {
+    set r [mat::passarray -name qh2 -dev pfet_01v8 -w 7 -nf 80 -l 0.18 -imax 5m]
+    expr {[dict get $r strap_ohm] > 0.1 && [dict get $r strap_ohm] < 2.5}
+} -result 1

@@ -1,0 +1,79 @@
+# Draws every case of the sweep files named in MAT_CASES and writes each
+# cell's GDS.  Run inside Magic with the sky130A rcfile; exits non-zero
+# when a case fails to draw or breaks a sweep assertion.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root mat]
+
+proc finish {code} {
+    flush stdout
+    exit $code
+}
+
+if {[catch {
+    package require mat
+    drc off
+    set build [file join $root build]
+    mat::setup -build $build -block prims
+    set gdsdir [mat::outdir gds]
+    set failures {}
+    set drawn {}
+    set times [open [file join [mat::outdir {}] draw_times.txt] a]
+
+    # One sweep case: draw, check the centroids, write the GDS
+    proc case {command args} {
+        global gdsdir failures drawn times
+        set name [dict get $args -name]
+        set t0 [::tcl::clock::microseconds]
+        if {[catch {set result [$command {*}$args]} err]} {
+            lappend failures "$name: $err"
+            puts "FAIL $name: $err"
+            return
+        }
+        set ms [expr {([::tcl::clock::microseconds] - $t0) / 1000.0}]
+        set bad [check_centroids $result]
+        if {$bad ne {}} {
+            lappend failures "$name: $bad"
+            puts "FAIL $name: $bad"
+        }
+        load $name -silent
+        gds write [file join $gdsdir $name.gds]
+        lappend drawn $name
+        puts $times [format "%s %.1f ms" $name $ms]
+        puts [format "drew %s in %.1f ms" $name $ms]
+        return $result
+    }
+
+    # Matched devices must share one centroid, within one grid step
+    proc check_centroids {result} {
+        if {![dict exists $result symmetric] || ![dict get $result symmetric]} {
+            return {}
+        }
+        set points [dict values [dict get $result centroids]]
+        lassign [lindex $points 0] x0 y0
+        foreach p [lrange $points 1 end] {
+            lassign $p x y
+            if {abs($x - $x0) > 0.005 || abs($y - $y0) > 0.005} {
+                return "centroids differ: [dict get $result centroids]"
+            }
+        }
+        return {}
+    }
+
+    foreach file $::env(MAT_CASES) {
+        source $file
+    }
+    close $times
+    set f [open [file join [mat::outdir {}] cells.txt] a]
+    puts $f [join $drawn \n]
+    close $f
+    if {[llength $failures]} {
+        puts "[llength $failures] sweep case(s) failed"
+        finish 1
+    }
+} err]} {
+    puts "draw: $err"
+    puts $::errorInfo
+    finish 1
+}
+finish 0

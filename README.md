@@ -1,0 +1,31 @@
+# matched-tiles
+
+matched-tiles is `mat`, a Tcl library of matched layout primitives for Magic on
+sky130A, and the analog blocks drawn with it. The first block will be a
+capacitor-less 1.2 V LDO with enhanced active feedback compensation, then the
+current-mode bandgap that feeds it. Each primitive draws one cell from the kit's
+own device generators and our wiring, labels its ports on metal, writes a SPICE
+view of the devices it meant to draw and returns a dict of its geometry, ports and
+device centroids. The library is described in `doc/mat.md`.
+
+Every layout is built from source and judged by `signoff`, the installed sign-off
+command, which runs the kit's DRC, extracts the layout, checks LVS and simulates
+the benches on the extracted netlist at every corner of the specification. Only a
+last line of `SIGNOFF PASS` is signed off. `signoff/pending` lists what is not met
+or not built yet.
+
+## Tools
+
+Magic, Netgen, KLayout and ngspice with the sky130A kit under `$PDK_ROOT`,
+tclsh with tcltest, GNU make, and `signoff`. `.ci/run` installs the Debian
+packages of any that are missing; `signoff` and the kit come with the machine.
+
+## Commands
+
+On a fresh machine, from the repository root:
+
+    make prims    # the main job: draw every primitive sweep case and sign them off
+    make test     # unit tests, the sweep and its sign-off; this is what CI runs
+
+`bash .ci/run` does what CI does: it checks the tools, runs `make test` with an
+empty HOME and prints `signoff/pending`.
