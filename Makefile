@@ -9,9 +9,17 @@ SWEEPS := tests/cases/pair.tcl tests/cases/passarray.tcl
 
 all: prims
 
-# Draw every primitive sweep case and sign the sweep off
+# Draw every primitive sweep case and sign the sweep off.  The prims:*
+# row of signoff/pending only makes room for misses listed under keys of
+# their own, so while no such row exists anything short of PASS fails.
 prims: draw
-	signoff run signoff/prims.toml
+	signoff run signoff/prims.toml | tee build/prims/signoff.txt
+	@verdict=$$(tail -n 1 build/prims/signoff.txt); \
+	case "$$verdict" in \
+	"SIGNOFF PASS"*) ;; \
+	"SIGNOFF OPEN"*) grep -q '^prims:[^*]' signoff/pending || { echo "prims: $$verdict, but no prims miss is listed under its own key"; exit 1; } ;; \
+	*) echo "prims: $$verdict"; exit 1 ;; \
+	esac
 
 draw:
 	rm -rf build/prims
