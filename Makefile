@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SWEEPS := tests/cases/pair.tcl tests/cases/passarray.tcl
 
-.PHONY: all prims draw unit test clean
+.PHONY: all prims draw unit review test clean
 
 all: prims
 
@@ -29,7 +29,12 @@ draw:
 unit:
 	$(MAGIC) tools/unit.tcl </dev/null
 
-test: unit prims
+# The second review's study decks, and a missing kit that must fail them
+review:
+	sh analysis/review/run.sh
+	! env PDK_ROOT=/nonexistent sh analysis/review/run.sh 2>/dev/null
+
+test: unit prims review
 
 clean:
 	rm -rf build

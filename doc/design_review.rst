@@ -126,7 +126,9 @@ device at L 0.18 um, 100 pF and a 480 kohm divider. The specification was not ea
        layout change.
      - Still open. The ``dropout`` row on the RC-extracted layout covers the wiring once the
        layout and the dropout bench exist, and ``unbuilt:doc:ci_budget`` records the measured
-       budget.
+       budget. The pass array alone is already judged this way: the ``pass_drop`` row of
+       ``signoff/prims.toml`` simulates the RC-extracted ``mpo_ldo`` at 5 mA with its gate at
+       0.15 V and VIN 1.44 V, and gave 144.5 mV at sf_cold (``make prims``).
 
 Second review
 -------------

@@ -2,13 +2,7 @@
 # cell's GDS.  Run inside Magic with the sky130A rcfile; exits non-zero
 # when a case fails to draw or breaks a sweep assertion.
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root mat]
-
-proc finish {code} {
-    flush stdout
-    exit $code
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 if {[catch {
     package require mat

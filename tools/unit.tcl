@@ -1,13 +1,7 @@
 # Runs the tcltest files in tests/cases inside Magic.  A failure listed in
 # tests/cases/misses.txt is reported but does not fail the run.
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root mat]
-
-proc finish {code} {
-    flush stdout
-    exit $code
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 if {[catch {
     package require tcltest

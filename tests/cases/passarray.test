@@ -100,3 +100,16 @@ test pass-resistance-budget {the estimated strap resistance of the LDO case is w
     set r [mat::passarray -name qh2 -dev pfet_01v8 -w 7 -nf 80 -l 0.18 -imax 5m]
     expr {[dict get $r strap_ohm] > 0.1 && [dict get $r strap_ohm] < 2.5}
 } -result 1
+
+# Hand check of strap_ohm for the LDO case, from the drawn geometry: 2 rows
+# of 40 fingers (81 columns, 40.5 a net), rows 19.23 um long, 3.36 um
+# straps, 10 via1 cuts a column, 24 via2 cuts a crossing, one 2.61 um
+# stripe a net over 22.72 um, 2.61 um bars.  Per net, in ohms:
+# metal1 0.125 * 1.75 / 0.23 / 40.5 = 0.0235, via1 4.5 / 405 = 0.0111,
+# metal2 0.125 * 4.81 / 3.36 / 2 = 0.0894, via2 3.41 / 48 = 0.0710,
+# metal3 stripe 0.047 * 11.36 / 2.61 = 0.2046, bar 0.047 * 9.62 / 2.61 = 0.1731.
+# Both nets: 2 * 0.5727 = 1.145 ohm.
+test pass-hand-resistance {strap_ohm of the LDO case against the hand figure} -body {
+    set r [mat::passarray -name qh3 -dev pfet_01v8 -w 7 -nf 80 -l 0.18 -imax 5m]
+    expr {abs([dict get $r strap_ohm] - 1.145) < 0.05}
+} -result 1

@@ -1,0 +1,117 @@
+# The mat layout library
+
+`mat` draws matched device groups for Magic on sky130A. Every device in a cell
+comes from the kit's own generator (`magic::gencell_makecell` on the
+`sky130::sky130_fd_pr__*` procedures), one generated cell for each group of
+fingers, and `mat` adds the wiring, taps, wells and port labels in the parent
+cell. After drawing, each command writes a SPICE view of the devices it meant to
+draw to `build/<block>/spice/<cell>.spice` and returns a dict. `signoff` then
+judges the drawn cell against that view, so a wiring mistake in `mat` shows up as
+an LVS failure and not as a silent change of circuit.
+
+The package loads inside Magic after the sky130A rcfile:
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+    % lappend auto_path /path/to/matched-tiles/mat
+    % package require mat
+    % mat::pair -name inp -dev nfet_01v8 -w 2 -l 1 -nf 4 -pattern ABBA -dummies 1
+
+`mat::setup -build DIR -block NAME` chooses where the views go (default `build`
+and `prims`).
+
+## Conventions
+
+Lengths are in microns and every coordinate is on the 5 nm grid. `-w` is the
+width of one finger, as in the kit's generator, so a device of `-w 2 -nf 4` has
+8 um of gate width. Kit rules, the minimum W and L of each flavour (read from the
+kit's generator defaults) and the electromigration table live in `mat/rules.tcl`
+only.
+
+Every command checks all its options before it creates anything. An unknown
+option, a missing required option, a device the kit lacks, a kit device that is
+not a 1.8 V MOS (`nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_lvt`,
+`pfet_01v8_hvt`), a W or L below the kit minimum, or a value the command cannot
+read is refused with an error that names the option, and no cell is left behind.
+
+The returned dict always holds `cell`, `bbox` (um), `ports` (each with its metal
+layer and rectangle), `centroids` (the mean gate centre of each device, um) and
+`spice` (the view's path), plus the fields of each command below.
+
+## mat::pair
+
+    mat::pair -name NAME -dev DEV -w W -l L -nf NF [-pattern ABBA] [-dummies 1]
+
+Two matched devices A and B of NF fingers each. Each letter of the pattern is one
+group of fingers, so `-nf 4 -pattern ABBA` gives groups of two fingers, and a
+pattern that does not split NF evenly for both devices, or that holds a letter
+other than A and B, is refused. The groups stand in one row with equal gaps,
+`-dummies` fingers at each end of the row, and gates contacted on top.
+
+| port | layer | place |
+| --- | --- | --- |
+| DA, DB, SA, SB | metal2 | rails below the row, in that order from the devices down |
+| GA, GB | metal2 | rails above the row |
+| B | metal1 | body tap strip below the rails |
+
+Source and drain columns run down on metal1 to their own rail. Every terminal
+of a dummy goes to B. A PMOS pair sits in one n-well that also holds its tap, so
+B is the well (the LDO ties the input pair's well to its common source). A pattern
+that reads the same backwards (ABBA, ABBAABBA) puts both centroids on the centre
+of the array, and the result says so with `symmetric 1`. The sweep asserts the
+centroids coincide for every such case.
+
+## mat::passarray
+
+    mat::passarray -name NAME -dev DEV -w W -nf NF [-l L] -imax I
+
+A single wide device for a regulator's pass transistor. The fingers are split into
+equal rows (the divisor of NF that gives the squarest array, with rows of at most
+25 um so that the taps at both ends keep every diffusion within the latch-up
+distance). Each row carries two metal2 straps over its diffusion, source over the
+top half and drain over the bottom half, and every column lands on its strap with
+a stack of via1 cuts. Metal3 stripes of source and drain alternate across the
+rows and join the straps through via2 arrays to a source bar above the array and a
+drain bar below it. The gate is contacted on both sides of every row and joined
+by a metal1 bus on the left.
+
+| port | layer | place |
+| --- | --- | --- |
+| D | metal3 | bar below the array |
+| G | metal1 | bus on the left |
+| S | metal3 | bar above the array |
+| B | metal1 | tap strip on the right; the left strip is tied to it on metal2 |
+
+The straps are sized from the kit's DC current limits, which the technology LEF of
+`sky130_fd_sc_hd` gives at Tj = 90 C. We derate them to 125 C with Black's
+equation, J2/J1 = exp(Ea / (n k) (1/T2 - 1/T1)), with Ea = 0.9 eV and n = 2,
+which gives a factor of 0.2825. For the LDO case (`-w 7 -nf 80 -l 0.18 -imax 5m`)
+that means 6.8 x 0.2825 = 1.92 mA/um of metal3, so the bars and the stripes of
+each net are 2.61 um wide, 2 via1 cuts are needed in each column (0.125 mA) and
+19 via2 cuts at each stripe crossing (2.5 mA a row).
+
+A finger must be at least 1.04 um wide to hold both straps, and a row must be wide
+enough for one source and one drain stripe. A current is refused with the name of
+the weaker strap when the via1 stacks or the metal1 columns cannot carry it, or
+when the metal3 stripes it needs do not fit the row. `straps` in the result gives
+the strap widths, the via counts drawn and needed, the column current and
+`imax_limit_ma`, the largest current this geometry accepts. `strap_ohm` is a
+lumped estimate of our strap metal and vias from S to D (1.15 ohm for the LDO
+case). It leaves out the kit generator's contacts and local interconnect.
+
+## Measured on the sweep
+
+`make prims` draws 14 pair cases and 7 pass array cases, and
+`signoff run signoff/prims.toml` passes DRC and LVS on all 21. The LDO's pass
+array (`mpo_ldo`) is extracted with wire resistance and simulated at the LDO's
+nine corners with its gate at 0.15 V, VIN 1.44 V and 5 mA. Its drop ranges from
+67.1 mV to 144.5 mV (sf_cold), against the 250 mV of the LDO's dropout row.
+
+At sf_cold, `signoff sim signoff/prims.toml pass --corner sf_cold` gives 144.5 mV
+on the RC extraction and 125.9 mV with `--schematic`. A C-only extraction of the
+same cell also gives 125.9 mV, so the 18.6 mV difference is wiring: 3.7 ohm
+through the whole array at 5 mA. That is three times the `strap_ohm` estimate. The estimate leaves out the
+diffusion contacts and local interconnect that the kit generator draws in every
+finger, and the extraction counts them, but we have not yet split the extracted
+figure by layer, so the gap is still open. Until it is closed, the LDO's budget of
+5 ohm from the VIN pin to the VOUT pin is kept against the extracted figure and
+not against `strap_ohm`.
