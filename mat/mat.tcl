@@ -236,25 +236,25 @@ proc mat::tap_strip {pol x1 y1 x2 y2} {
         set diff nsd
     }
     set cut [u [rules::get mcon.size]]
-    set horizontal [expr {($x2 - $x1) >= ($y2 - $y1)}]
-    if {$horizontal} {
-        set ym [expr {($y1 + $y2) / 2}]
-        set c1 [expr {$ym - $cut / 2}]
-        set c2 [expr {$c1 + $cut}]
-        paint $diff $x1 $y1 $x2 $y2
-        paint $contact [expr {$x1 + 24}] $c1 [expr {$x2 - 24}] $c2
-        paint li [expr {$x1 + 8}] $c1 [expr {$x2 - 8}] $c2
-        mcon [expr {$x1 + 24}] $c1 [expr {$x2 - 24}] $c2
-        return [list [expr {$x1 + 12}] [expr {$c1 - 6}] [expr {$x2 - 12}] [expr {$c2 + 6}]]
-    }
-    set xm [expr {($x1 + $x2) / 2}]
-    set c1 [expr {$xm - $cut / 2}]
-    set c2 [expr {$c1 + $cut}]
+    set tap [u [rules::get licon.tap_over]]
+    set li [expr {$tap - [u [rules::get licon.li_over]]}]
+    set m1 [expr {$tap - [u [rules::get mcon.m1_over_end]]}]
+    set m1side [u [rules::get mcon.m1_over]]
     paint $diff $x1 $y1 $x2 $y2
-    paint $contact $c1 [expr {$y1 + 24}] $c2 [expr {$y2 - 24}]
-    paint li $c1 [expr {$y1 + 8}] $c2 [expr {$y2 - 8}]
-    mcon $c1 [expr {$y1 + 24}] $c2 [expr {$y2 - 24}]
-    return [list [expr {$c1 - 6}] [expr {$y1 + 12}] [expr {$c2 + 6}] [expr {$y2 - 12}]]
+    if {($x2 - $x1) >= ($y2 - $y1)} {
+        set c1 [expr {($y1 + $y2) / 2 - $cut / 2}]
+        set c2 [expr {$c1 + $cut}]
+        paint $contact [expr {$x1 + $tap}] $c1 [expr {$x2 - $tap}] $c2
+        paint li [expr {$x1 + $li}] $c1 [expr {$x2 - $li}] $c2
+        mcon [expr {$x1 + $tap}] $c1 [expr {$x2 - $tap}] $c2
+        return [list [expr {$x1 + $m1}] [expr {$c1 - $m1side}] [expr {$x2 - $m1}] [expr {$c2 + $m1side}]]
+    }
+    set c1 [expr {($x1 + $x2) / 2 - $cut / 2}]
+    set c2 [expr {$c1 + $cut}]
+    paint $contact $c1 [expr {$y1 + $tap}] $c2 [expr {$y2 - $tap}]
+    paint li $c1 [expr {$y1 + $li}] $c2 [expr {$y2 - $li}]
+    mcon $c1 [expr {$y1 + $tap}] $c2 [expr {$y2 - $tap}]
+    return [list [expr {$c1 - $m1side}] [expr {$y1 + $m1}] [expr {$c2 + $m1side}] [expr {$y2 - $m1}]]
 }
 
 # Start a new, empty cell for a primitive
@@ -417,15 +417,16 @@ proc mat::gate_bar {geom x y side} {
     set gx2 [lindex [lindex [dict get $geom gates] end] 2]
     set x1 [expr {min($px1, $gx1)}]
     set x2 [expr {max($px2, $gx2)}]
-    set ps [u [rules::get mcon.size]]
-    set poly_over [expr {[u 0.08]}]
-    set m1_over [expr {[u 0.03]}]
-    paint poly [expr {$x + $x1 - 0}] [expr {$y + $py1 - $poly_over}] \
+    set poly_over [u [rules::get licon.poly_over]]
+    set li_over [u [rules::get licon.li_over]]
+    set m1_end [u [rules::get mcon.m1_over_end]]
+    set m1_side [u [rules::get mcon.m1_over]]
+    paint poly [expr {$x + $x1}] [expr {$y + $py1 - $poly_over}] \
         [expr {$x + $x2}] [expr {$y + $py2 + $poly_over}]
-    paint li [expr {$x + $px1 - [u 0.08]}] [expr {$y + $py1}] \
-        [expr {$x + $px2 + [u 0.08]}] [expr {$y + $py2}]
-    set bar [list [expr {$x + $px1 - [u 0.06]}] [expr {$y + $py1 - $m1_over}] \
-        [expr {$x + $px2 + [u 0.06]}] [expr {$y + $py2 + $m1_over}]]
+    paint li [expr {$x + $px1 - $li_over}] [expr {$y + $py1}] \
+        [expr {$x + $px2 + $li_over}] [expr {$y + $py2}]
+    set bar [list [expr {$x + $px1 - $m1_end}] [expr {$y + $py1 - $m1_side}] \
+        [expr {$x + $px2 + $m1_end}] [expr {$y + $py2 + $m1_side}]]
     paint m1 {*}$bar
     return $bar
 }

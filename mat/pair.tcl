@@ -139,8 +139,9 @@ proc mat::pair::draw {name dev w l nf pattern dummies per} {
         set cols [dict get $g columns]
         if {$letter eq "dummy"} {
             # Every terminal of a dummy goes to the body tap
+            set overlap [mat::u [mat::rules::get m1.width]]
             lassign [mat::bbox_of [lmap c $cols {mat::shift $c $ox 0}]] cx1 cy1 cx2 cy2
-            mat::paint m1 $cx1 [expr {$cy2 - 10}] $cx2 [expr {[lindex $bar 1] + 10}]
+            mat::paint m1 $cx1 [expr {$cy2 - $overlap}] $cx2 [expr {[lindex $bar 1] + $overlap}]
             foreach c $cols {
                 lassign [mat::shift $c $ox 0] cx1 cy1 cx2 cy2
                 mat::paint m1 $cx1 [lindex $tap_m1 1] $cx2 $cy1

@@ -55,7 +55,7 @@ proc mat::passarray {args} {
 }
 
 proc mat::passarray::min_width {} {
-    set strap [expr {[mat::rules::get via2.area] + 0.1}]
+    set strap [expr {[mat::rules::get via2.area] + 2 * [mat::rules::get via2.metal_grow]}]
     return [expr {2 * $strap + [mat::rules::get m2.wide_space]}]
 }
 
@@ -66,10 +66,12 @@ proc mat::passarray::plan {cmd dev w l nf imax} {
     variable row_gap
     variable stripe_pitch
     variable max_row
-    set rs $sky130::ruleset
-    set pitch [expr {max($l, 0.185) + 2 * [dict get $rs gate_to_diffcont]}]
+    set pitch [mat::rules::finger_pitch $l]
+    set col_w [mat::rules::generator column_m1]
+    set grow1 [expr {2 * [mat::rules::get via1.metal_grow]}]
+    set grow2 [expr {2 * [mat::rules::get via2.metal_grow]}]
     set row_h [expr {$w + 1.3}]
-    set min_slot [expr {max([mat::rules::get m3.width], [mat::rules::get via2.area] + 0.1) \
+    set min_slot [expr {max([mat::rules::get m3.width], [mat::rules::get via2.area] + $grow2) \
         + [mat::rules::get m3.wide_space]}]
 
     # Fingers per row: the divisor of nf that gives the squarest array
@@ -77,7 +79,7 @@ proc mat::passarray::plan {cmd dev w l nf imax} {
     set best {}
     for {set k 1} {$k <= $nf} {incr k} {
         if {$nf % $k || ($k > 1 && $k * $pitch > $max_row)} continue
-        if {$k * $pitch + 0.29 < 2 * $min_slot} continue
+        if {$k * $pitch + $col_w < 2 * $min_slot} continue
         set rows [expr {$nf / $k}]
         set score [expr {abs(log(($k * $pitch + 1.0) / ($rows * ($row_h + $row_gap))))}]
         if {$best eq {} || $score < [lindex $best 1]} {
@@ -101,10 +103,9 @@ proc mat::passarray::plan {cmd dev w l nf imax} {
     # Column and strap extents over the finger
     set half [expr {$w / 2.0 - [mat::rules::get m2.wide_space] / 2.0}]
     set strap_h [mat::snap_um $half]
-    set v1_area [expr {$strap_h - 0.1}]
+    set v1_area [expr {$strap_h - $grow1}]
     set v1_n [mat::cuts_across $v1_area [mat::rules::get via1.size] \
         [mat::rules::get via1.space] [mat::rules::get via1.border]]
-    set col_w 0.23
     set icol [expr {($nf > 1 ? 2.0 : 1.0) * $ima / $nf}]
 
     # Current left in a column's metal1 where it reaches its via stack
@@ -124,10 +125,10 @@ proc mat::passarray::plan {cmd dev w l nf imax} {
     # Metal3 stripes.  With the stripes of a net evenly spaced, a strap
     # carries at most three quarters of its row's current over the number
     # of stripes, so take the fewest stripes whose straps hold that.
-    set row_w [expr {$k * $pitch + 0.29}]
+    set row_w [expr {$k * $pitch + $col_w}]
     set ns [expr {max(1, int(floor($row_w / $stripe_pitch)),
                       int(ceil(0.75 * $irow / ($strap_h * $j2) - 1e-9)))}]
-    set v2_rows [mat::cuts_across [expr {$strap_h - 0.1}] [mat::rules::get via2.size] \
+    set v2_rows [mat::cuts_across [expr {$strap_h - $grow2}] [mat::rules::get via2.size] \
         [mat::rules::get via2.space] [mat::rules::get via2.border]]
     set icross [expr {$irow / $ns}]
     set v2_need [expr {max(1, int(ceil($icross / $iv2 - 1e-9)))}]
@@ -135,7 +136,7 @@ proc mat::passarray::plan {cmd dev w l nf imax} {
     set v2_w [mat::cut_extent $v2_cols [mat::rules::get via2.size] \
         [mat::rules::get via2.space] [mat::rules::get via2.border]]
     set v2_w [expr {max($v2_w, [mat::rules::get via2.area])}]
-    set stripe_w [expr {max([mat::rules::get m3.width], $ima / ($ns * $j3), $v2_w + 0.1)}]
+    set stripe_w [expr {max([mat::rules::get m3.width], $ima / ($ns * $j3), $v2_w + $grow2)}]
     set stripe_w [mat::snap_um [expr {$stripe_w + 0.0049}]]
     set slot [expr {$row_w / (2.0 * $ns)}]
     if {$stripe_w + [mat::rules::get m3.wide_space] > $slot} {
@@ -214,6 +215,8 @@ proc mat::passarray::draw {name dev w l nf imax plan} {
     # Straps over each row: source on the top half, drain on the bottom half
     set sh [mat::u [dict get $plan strap_h]]
     set va [mat::u [mat::rules::get via1.area]]
+    set g1 [mat::u [mat::rules::get via1.metal_grow]]
+    set g2 [mat::u [mat::rules::get via2.metal_grow]]
     set xl [lindex [lindex $cols 0] 0]
     set xr [lindex [lindex $cols end] 2]
     set straps [dict create S {} D {}]
@@ -229,8 +232,8 @@ proc mat::passarray::draw {name dev w l nf imax plan} {
             set net [expr {$j % 2 == 0 ? "D" : "S"}]
             set strap [expr {$net eq "S" ? $s : $d}]
             set cx [expr {([lindex $c 0] + [lindex $c 2]) / 2}]
-            mat::via1 [expr {$cx - $va / 2}] [expr {[lindex $strap 1] + 10}] \
-                [expr {$cx + $va / 2}] [expr {[lindex $strap 3] - 10}]
+            mat::via1 [expr {$cx - $va / 2}] [expr {[lindex $strap 1] + $g1}] \
+                [expr {$cx + $va / 2}] [expr {[lindex $strap 3] - $g1}]
             incr j
         }
     }
@@ -257,8 +260,8 @@ proc mat::passarray::draw {name dev w l nf imax plan} {
             mat::paint m3 $x1 [lindex $dbar 1] $x2 [lindex [lindex $list end] 3]
         }
         foreach strap $list {
-            mat::via2 [expr {$xc - $v2w / 2}] [expr {[lindex $strap 1] + 10}] \
-                [expr {$xc - $v2w / 2 + $v2w}] [expr {[lindex $strap 3] - 10}]
+            mat::via2 [expr {$xc - $v2w / 2}] [expr {[lindex $strap 1] + $g2}] \
+                [expr {$xc - $v2w / 2 + $v2w}] [expr {[lindex $strap 3] - $g2}]
         }
     }
 
@@ -270,7 +273,7 @@ proc mat::passarray::draw {name dev w l nf imax plan} {
     set lx2 [expr {$gx1 - [mat::u $tap_gap]}]
     set ltap [list [expr {$lx2 - [mat::u $tap_width]}] $ybot $lx2 $tie_top]
     set ltap_m1 [mat::tap_strip $pol {*}$ltap]
-    set ty2 [expr {[lindex $tap_m1 3] - 10}]
+    set ty2 [expr {[lindex $tap_m1 3] - $g1}]
     set ty1 [expr {$ty2 - $va}]
     foreach m1 [list $tap_m1 $ltap_m1] {
         set cx [expr {([lindex $m1 0] + [lindex $m1 2]) / 2}]
@@ -278,7 +281,7 @@ proc mat::passarray::draw {name dev w l nf imax plan} {
     }
     set lcx [expr {([lindex $ltap_m1 0] + [lindex $ltap_m1 2]) / 2}]
     set rcx [expr {([lindex $tap_m1 0] + [lindex $tap_m1 2]) / 2}]
-    mat::paint m2 [expr {$lcx - $va / 2}] [expr {$ty1 - 10}] [expr {$rcx + $va / 2}] [expr {$ty2 + 10}]
+    mat::paint m2 [expr {$lcx - $va / 2}] [expr {$ty1 - $g1}] [expr {$rcx + $va / 2}] [expr {$ty2 + $g1}]
     if {$pol eq "p"} {
         set over [mat::u 0.30]
         mat::paint nwell [expr {[lindex $ltap 0] - $over}] [expr {$ybot - $over}] \
@@ -332,7 +335,7 @@ proc mat::passarray::resistance {plan w row_w height columns} {
     set rows [dict get $plan rows]
     set ns [dict get $plan stripes]
     set per_net [expr {$columns / 2.0}]
-    set m1 [expr {$r1 * ($w / 4.0) / 0.23 / $per_net}]
+    set m1 [expr {$r1 * ($w / 4.0) / [mat::rules::generator column_m1] / $per_net}]
     set v1 [expr {$rv1 / ([dict get $plan via1_per_column] * $per_net)}]
     set m2 [expr {$r2 * ($row_w / (4.0 * $ns)) / [dict get $plan strap_h] / $rows}]
     set v2 [expr {$rv2 / ([dict get $plan via2_per_crossing] * $rows * $ns)}]

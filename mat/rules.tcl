@@ -18,7 +18,14 @@ namespace eval mat::rules {
         m3.width 0.30        m3.space 0.30      m3.wide_space 0.40 \
         nwell.width 0.84     nwell.space 1.27 \
         nwell.over_tap 0.18  nwell.over_pdiff 0.18 \
-        ptap.to_nwell 0.13   ndiff.to_nwell 0.34]
+        ptap.to_nwell 0.13   ndiff.to_nwell 0.34 \
+        licon.poly_over 0.08 licon.li_over 0.08  licon.tap_over 0.12 \
+        mcon.m1_over 0.03    mcon.m1_over_end 0.06 \
+        via1.metal_grow 0.05 via2.metal_grow 0.05]
+
+    # Geometry of the kit's MOS generator that the wiring lands on: the
+    # shortest gate it spaces fingers for and its metal1 over a contact column
+    variable generator [dict create min_effl 0.185 column_m1 0.23]
 
     # The kit states DC current limits at Tj = 90 C.  We hold the same
     # lifetime at 125 C by Black's equation, J2/J1 = exp(Ea/(n k) (1/T2 - 1/T1)),
@@ -38,6 +45,17 @@ proc mat::rules::get {key} {
         error "mat: no kit rule named $key"
     }
     return [dict get $rule $key]
+}
+
+proc mat::rules::generator {key} {
+    variable generator
+    return [dict get $generator $key]
+}
+
+# Finger pitch of the kit generator for gate length l
+proc mat::rules::finger_pitch {l} {
+    set g2c [dict get $::sky130::ruleset gate_to_diffcont]
+    return [expr {max($l, [generator min_effl]) + 2 * $g2c}]
 }
 
 proc mat::rules::em_derate {} {
