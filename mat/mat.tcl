@@ -15,7 +15,7 @@ namespace eval mat {
 
 source [file join $mat::home rules.tcl]
 
-# Session settings
+# Where the views of this run go
 proc mat::setup {args} {
     variable build
     variable block
