@@ -305,6 +305,7 @@ proc mat::passarray::draw {name dev w l nf imax plan} {
     }
     set res [resistance $plan $w [mat::um [expr {$xr - $xl}]] \
         [mat::um [expr {[lindex $sbar 3] - [lindex $dbar 1]}]] [expr {$nf + 1}]]
+    set contacts [contact_resistance $pol $w [expr {$nf + 1}]]
     set bbox [mat::bbox_of [list $ltap $sbar $dbar $tap]]
     return [dict create cell $name command mat::passarray dev $dev w $w l $l nf $nf \
         imax $imax bbox [mat::rect_um $bbox] ports $ports \
@@ -320,7 +321,7 @@ proc mat::passarray::draw {name dev w l nf imax plan} {
             via2_needed [dict get $plan via2_needed] \
             column_ma [dict get $plan column_ma] \
             imax_limit_ma [limit $dev $w $l $nf]] \
-        strap_ohm $res]
+        strap_ohm $res contact_ohm $contacts path_ohm [expr {$res + $contacts}]]
 }
 
 # Lumped estimate of the wiring resistance from the S port to the D port.
@@ -342,4 +343,18 @@ proc mat::passarray::resistance {plan w row_w height columns} {
     set m3 [expr {$r3 * ($height / 2.0) / [dict get $plan stripe_w] / $ns}]
     set bar [expr {$r3 * ($row_w / 2.0) / [dict get $plan bar_h]}]
     return [expr {2 * ($m1 + $v1 + $m2 + $v2 + $m3 + $bar)}]
+}
+
+# The kit generator's diffusion contacts and the mcon cuts over them, both
+# nets.  Each source or drain column holds one line of cuts along the
+# finger, inside the diffusion's contact surround.
+proc mat::passarray::contact_resistance {pol w columns} {
+    set diffc [expr {$pol eq "p" ? "pdc" : "ndc"}]
+    set height [expr {$w - 2 * [dict get $::sky130::ruleset diff_surround]}]
+    set size [mat::rules::get mcon.size]
+    set licon [mat::cuts_across $height $size [mat::rules::get li.space] 0]
+    set mcon [mat::cuts_across $height $size [mat::rules::get mcon.space] 0]
+    set per_net [expr {$columns / 2.0}]
+    set one [expr {[mat::rules::contact_ohm $diffc] / $licon + [mat::rules::contact_ohm mcon] / $mcon}]
+    return [expr {2 * $one / $per_net}]
 }

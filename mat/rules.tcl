@@ -140,6 +140,40 @@ proc mat::rules::read_em {{path {}}} {
     return $table
 }
 
+# Resistance of one contact cut, in ohms, from the first extraction style
+# of the kit's Magic technology file (its values are in milliohms)
+proc mat::rules::contact_ohm {type {path {}}} {
+    if {$path eq {}} {
+        if {![info exists ::env(PDK_ROOT)]} {
+            error "mat: PDK_ROOT is not set, so the Magic technology file cannot be found"
+        }
+        set path [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
+    }
+    if {![file readable $path]} {
+        error "mat: Magic technology file $path cannot be read"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set inside 0
+    foreach line [split $text \n] {
+        if {$line eq "extract"} {
+            set inside 1
+            continue
+        }
+        if {!$inside} continue
+        if {$line eq "end"} break
+        if {![regexp {^\s*contact\s+(\S+)\s+(\S+)\s*$} $line -> types value]} continue
+        if {$type in [split $types ,]} {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "mat: $path: cannot read the resistance of contact $type, '$value'"
+            }
+            return [expr {$value / 1000.0}]
+        }
+    }
+    error "mat: $path gives no resistance for contact $type"
+}
+
 proc mat::rules::em {layer field} {
     variable em
     if {[dict size $em] == 0} {

@@ -113,3 +113,22 @@ test pass-hand-resistance {strap_ohm of the LDO case against the hand figure} -b
     set r [mat::passarray -name qh3 -dev pfet_01v8 -w 7 -nf 80 -l 0.18 -imax 5m]
     expr {abs([dict get $r strap_ohm] - 1.145) < 0.05}
 } -result 1
+
+# Hand check of contact_ohm for the LDO case.  The kit's Magic technology
+# file gives 585 ohm a p-diffusion contact and 9.3 ohm an mcon.  A 7 um
+# finger leaves 6.88 um of contact column, which holds 20 licon cuts at a
+# 0.34 um pitch and 19 mcon cuts at 0.36 um.  Per net (29.25 + 0.49) / 40.5
+# = 0.734 ohm, so 1.469 ohm for both.
+test pass-hand-contacts {contact_ohm of the LDO case against the hand figure} -body {
+    set r [mat::passarray -name qh4 -dev pfet_01v8 -w 7 -nf 80 -l 0.18 -imax 5m]
+    list [expr {abs([dict get $r contact_ohm] - 1.469) < 0.02}] \
+        [expr {abs([dict get $r path_ohm] - [dict get $r strap_ohm] - [dict get $r contact_ohm]) < 1e-9}]
+} -result {1 1}
+
+test rules-contact-missing {a contact type the technology file lacks fails} -body {
+    mat::rules::contact_ohm nokit
+} -returnCodes error -match glob -result {*gives no resistance for contact nokit*}
+
+test rules-contact-file {a missing technology file fails} -body {
+    mat::rules::contact_ohm pdc /nonexistent/sky130A.tech
+} -returnCodes error -match glob -result {*cannot be read*}

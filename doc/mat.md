@@ -94,9 +94,11 @@ enough for one source and one drain stripe. A current is refused with the name o
 the weaker strap when the via1 stacks or the metal1 columns cannot carry it, or
 when the metal3 stripes it needs do not fit the row. `straps` in the result gives
 the strap widths, the via counts drawn and needed, the column current and
-`imax_limit_ma`, the largest current this geometry accepts. `strap_ohm` is a
-lumped estimate of our strap metal and vias from S to D (1.15 ohm for the LDO
-case). It leaves out the kit generator's contacts and local interconnect.
+`imax_limit_ma`, the largest current this geometry accepts. `strap_ohm` is a lumped estimate of
+our strap metal and vias from S to D, `contact_ohm` adds the kit generator's
+diffusion contacts and the mcon cuts over them (585 ohm a p-diffusion contact and
+185 ohm an n-diffusion contact in the kit's Magic technology file), and
+`path_ohm` is their sum. For the LDO case they are 1.15, 1.47 and 2.62 ohm.
 
 ## Measured on the sweep
 
@@ -108,10 +110,9 @@ nine corners with its gate at 0.15 V, VIN 1.44 V and 5 mA. Its drop ranges from
 
 At sf_cold, `signoff sim signoff/prims.toml pass --corner sf_cold` gives 144.5 mV
 on the RC extraction and 125.9 mV with `--schematic`. A C-only extraction of the
-same cell also gives 125.9 mV, so the 18.6 mV difference is wiring: 3.7 ohm
-through the whole array at 5 mA. That is three times the `strap_ohm` estimate. The estimate leaves out the
-diffusion contacts and local interconnect that the kit generator draws in every
-finger, and the extraction counts them, but we have not yet split the extracted
-figure by layer, so the gap is still open. Until it is closed, the LDO's budget of
-5 ohm from the VIN pin to the VOUT pin is kept against the extracted figure and
-not against `strap_ohm`.
+same cell (a copy of the configuration with `parasitics = "c"`) also gives 125.9 mV,
+so the 18.6 mV difference is wiring: 3.73 ohm
+through the whole array at 5 mA, against the 2.62 ohm of `path_ohm`. The 1.1 ohm
+that the estimate does not account for has not been split by layer yet. Until it
+is, the LDO's budget of 5 ohm from the VIN pin to the VOUT pin is kept against the
+extracted figure and not against `path_ohm`.
