@@ -22,6 +22,8 @@ prims: draw
 	"SIGNOFF OPEN"*) grep -q '^prims:[^*]' signoff/pending || { echo "prims: $$verdict, but no prims miss is listed under its own key"; exit 1; } ;; \
 	*) echo "prims: $$verdict"; exit 1 ;; \
 	esac
+	tclsh tools/wireres.tcl build/signoff/prims/netlists/mpo_ldo.spice S D \
+	    --estimate build/prims/results/mpo_ldo.dict
 
 draw:
 	rm -rf build/prims

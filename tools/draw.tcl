@@ -32,6 +32,9 @@ if {[catch {
         }
         load $name -silent
         gds write [file join $gdsdir $name.gds]
+        set f [open [file join [mat::outdir results] $name.dict] w]
+        puts $f $result
+        close $f
         lappend drawn $name
         puts $times [format "%s %.1f ms" $name $ms]
         puts [format "drew %s in %.1f ms" $name $ms]

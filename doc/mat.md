@@ -108,11 +108,20 @@ array (`mpo_ldo`) is extracted with wire resistance and simulated at the LDO's
 nine corners with its gate at 0.15 V, VIN 1.44 V and 5 mA. Its drop ranges from
 67.1 mV to 144.5 mV (sf_cold), against the 250 mV of the LDO's dropout row.
 
-At sf_cold, `signoff sim signoff/prims.toml pass --corner sf_cold` gives 144.5 mV
-on the RC extraction and 125.9 mV with `--schematic`. A C-only extraction of the
-same cell (a copy of the configuration with `parasitics = "c"`) also gives 125.9 mV,
-so the 18.6 mV difference is wiring: 3.73 ohm
-through the whole array at 5 mA, against the 2.62 ohm of `path_ohm`. The 1.1 ohm
-that the estimate does not account for has not been split by layer yet. Until it
-is, the LDO's budget of 5 ohm from the VIN pin to the VOUT pin is kept against the
-extracted figure and not against `path_ohm`.
+`make prims` also reads the extracted netlist of `mpo_ldo` with
+`tools/wireres.tcl`, which solves the resistor network of one net with every
+device terminal on it drawing an equal share of the current, and reports the
+power-equivalent resistance. It gives 1.12 ohm on S and 1.20 ohm on D, 2.32 ohm in
+all, against the 2.62 ohm of `path_ohm`, and the build fails when the two differ
+by more than a factor of 2.
+
+In simulation the wiring costs more than its resistance times the current. At
+sf_cold, `signoff sim signoff/prims.toml pass --corner sf_cold` gives 144.5 mV on
+the RC extraction and 125.9 mV with `--schematic`, and a copy of the
+configuration with `parasitics = "c"` also gives 125.9 mV. The 18.6 mV that the
+wiring adds at 5 mA is 3.7 ohm, against the 2.32 ohm of the network. Part of the
+difference is that the drop on the source side also lowers the gate drive of every
+finger, which a first-order triode estimate puts near 2 mV; the remaining 5 mV or
+so has not been split yet. The LDO's budget of 5 ohm from the VIN pin to the VOUT
+pin is therefore checked on the simulated drop of the extracted layout, which is
+what the dropout row sees.
