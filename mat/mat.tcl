@@ -138,6 +138,12 @@ proc mat::si_value {text} {
     return [expr {$mant * [dict get $scale $suffix]}]
 }
 
+# The kit's own device names are accepted with or without their library prefix
+proc mat::device_name {dev} {
+    regsub {^sky130_fd_pr__} $dev {} dev
+    return $dev
+}
+
 # Kit device and size checks shared by the MOS primitives
 proc mat::check_mos {cmd dev w l} {
     if {[info commands ::sky130::sky130_fd_pr__${dev}_draw] eq {}} {

@@ -7,6 +7,8 @@ namespace eval mat::pair {
     variable rail_space 0.30
     variable rail_clear 0.50
     variable tap_height 0.41
+    # A 11.45 um finger failed Magic's latch-up check, so keep 0.3 um in hand
+    variable latchup_margin 0.3
 }
 
 proc mat::pair {args} {
@@ -21,7 +23,7 @@ proc mat::pair {args} {
         {-dummies count0 1}
     }]
     set name [dict get $o -name]
-    set dev [dict get $o -dev]
+    set dev [device_name [dict get $o -dev]]
     lassign [check_mos $cmd $dev [dict get $o -w] [dict get $o -l]] w l
     set nf [dict get $o -nf]
     set pattern [dict get $o -pattern]
@@ -37,6 +39,13 @@ proc mat::pair {args} {
             error "$cmd: -pattern $pattern has no $letter"
         }
     }
+    # Every diffusion must lie within the latch-up distance of the tap below the rails
+    set stack [expr {2 * $pair::rail_clear + 4 * $pair::rail_height + 3 * $pair::rail_space}]
+    set wmax [expr {[rules::get latchup.tap_distance] - $stack - $pair::latchup_margin}]
+    if {$w > $wmax + 1e-9} {
+        error "$cmd: -w $w is wider than [fmt $wmax] um, which would leave diffusion more than [fmt [rules::get latchup.tap_distance]] um from the body tap"
+    }
+
     set per [dict create]
     foreach letter {A B} {
         set count [llength [lsearch -all [split $pattern {}] $letter]]

@@ -28,7 +28,7 @@ proc mat::passarray {args} {
         {-imax current required}
     }]
     set name [dict get $o -name]
-    set dev [dict get $o -dev]
+    set dev [device_name [dict get $o -dev]]
     set l [dict get $o -l]
     if {$l eq {}} {
         if {[info commands ::sky130::sky130_fd_pr__${dev}_defaults] ne {}} {

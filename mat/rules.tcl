@@ -21,7 +21,8 @@ namespace eval mat::rules {
         ptap.to_nwell 0.13   ndiff.to_nwell 0.34 \
         licon.poly_over 0.08 licon.li_over 0.08  licon.tap_over 0.12 \
         mcon.m1_over 0.03    mcon.m1_over_end 0.06 \
-        via1.metal_grow 0.05 via2.metal_grow 0.05]
+        via1.metal_grow 0.05 via2.metal_grow 0.05 \
+        latchup.tap_distance 15.0]
 
     # Geometry of the kit's MOS generator that the wiring lands on: the
     # shortest gate it spaces fingers for and its metal1 over a contact column

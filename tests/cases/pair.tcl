@@ -18,6 +18,9 @@ case mat::pair -name pair_hvt -dev pfet_01v8_hvt -w 1 -l 0.5 -nf 2 -pattern ABBA
 # The LDO input pair: lvt PMOS in weak inversion, two dummies
 case mat::pair -name pair_ldo_in -dev pfet_01v8_lvt -w 4 -l 1 -nf 4 -pattern ABBA -dummies 2
 
+# The widest finger that the tap row keeps within the latch-up distance
+case mat::pair -name pair_wide -dev pfet_01v8 -w 11.2 -l 0.5 -nf 2 -pattern ABBA -dummies 1
+
 # Dummy counts
 case mat::pair -name pair_nodum -dev nfet_01v8 -w 1 -l 0.5 -nf 2 -pattern ABBA -dummies 0
 case mat::pair -name pair_twodum -dev nfet_01v8_lvt -w 1 -l 0.5 -nf 4 -pattern ABBA -dummies 2

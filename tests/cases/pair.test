@@ -115,3 +115,15 @@ test pair-centroid-abab {ABAB leaves the centroids one group apart, B to the rig
     set dx [expr {[lindex [dict get $c B] 0] - [lindex [dict get $c A] 0]}]
     list [expr {$dx > 0.5}] [dict get $r symmetric]
 } -result {1 0}
+
+test pair-w-wide-past {W just past the latch-up limit of the tap row is refused} -body {
+    mat::pair {*}[pair_args pw3 -w 11.205]
+} -returnCodes error -match glob -result {*-w 11.205 is wider than 11.2 um*}
+
+test pair-w-wide-inside {W at the latch-up limit is drawn} -body {
+    dict get [mat::pair {*}[pair_args pw4 -w 11.2]] w
+} -result 11.2
+
+test pair-dev-prefix {the kit's full device name is accepted} -body {
+    dict get [mat::pair {*}[pair_args pk3 -dev sky130_fd_pr__nfet_01v8]] dev
+} -result nfet_01v8

@@ -53,7 +53,9 @@ other than A and B, is refused. The groups stand in one row with equal gaps,
 | GA, GB | metal2 | rails above the row |
 | B | metal1 | body tap strip below the rails |
 
-Source and drain columns run down on metal1 to their own rail. Every terminal
+Source and drain columns run down on metal1 to their own rail. Because the only
+body tap lies below the rails, a finger may be at most 11.2 um wide, which keeps
+every diffusion within the kit's 15 um latch-up distance of it. Every terminal
 of a dummy goes to B. A PMOS pair sits in one n-well that also holds its tap, so
 B is the well (the LDO ties the input pair's well to its common source). A pattern
 that reads the same backwards (ABBA, ABBAABBA) puts both centroids on the centre
@@ -102,8 +104,8 @@ diffusion contacts and the mcon cuts over them (585 ohm a p-diffusion contact an
 
 ## Measured on the sweep
 
-`make prims` draws 14 pair cases and 7 pass array cases, and
-`signoff run signoff/prims.toml` passes DRC and LVS on all 21. The LDO's pass
+`make prims` draws 15 pair cases and 7 pass array cases, and
+`signoff run signoff/prims.toml` passes DRC and LVS on all 22. The LDO's pass
 array (`mpo_ldo`) is extracted with wire resistance and simulated at the LDO's
 nine corners with its gate at 0.15 V, VIN 1.44 V and 5 mA. Its drop ranges from
 67.1 mV to 144.5 mV (sf_cold), against the 250 mV of the LDO's dropout row.
