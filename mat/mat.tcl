@@ -293,7 +293,14 @@ proc mat::mos_cell {dev params} {
     }
     set geom [read_mag $path]
     dict set geom cell $cell
-    return [mos_geometry $geom]
+    set geom [mos_geometry $geom]
+
+    # The gates read back must have the drawn W
+    lassign [lindex [dict get $geom gates] 0] gx1 gy1 gx2 gy2
+    if {$gy2 - $gy1 != [u [dict get $params w]]} {
+        error "mat: $cell reads back with gates [um [expr {$gy2 - $gy1}]] um wide, not [dict get $params w] um"
+    }
+    return $geom
 }
 
 # Rectangles of a .mag file by layer
@@ -301,6 +308,13 @@ proc mat::read_mag {path} {
     set f [open $path]
     set text [read $f]
     close $f
+    # Magic writes a cell in the coarsest units that hold its geometry and
+    # states them in a magscale line, which is absent for whole lambdas
+    lassign {1 1} fa fb
+    regexp -line {^magscale (\d+) (\d+)$} $text -> fa fb
+    lassign [tech lambda] sa sb
+    set num [expr {$fa * $sb}]
+    set den [expr {$fb * $sa}]
     set layers [dict create]
     set layer {}
     foreach line [split $text \n] {
@@ -308,7 +322,14 @@ proc mat::read_mag {path} {
             continue
         }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            dict lappend layers $layer [list $x1 $y1 $x2 $y2]
+            set rect {}
+            foreach v [list $x1 $y1 $x2 $y2] {
+                if {($v * $num) % $den != 0} {
+                    error "mat: $path holds a coordinate off the internal grid"
+                }
+                lappend rect [expr {$v * $num / $den}]
+            }
+            dict lappend layers $layer $rect
         }
     }
     return [dict create layers $layers]

@@ -13,4 +13,7 @@ case mat::passarray -name pass_edge -dev pfet_01v8 -w 2 -nf 16 -l 0.18 -imax 1.3
 # Odd finger count, NMOS and lvt flavours
 case mat::passarray -name pass_odd -dev pfet_01v8 -w 2 -nf 7 -imax 0.5m
 case mat::passarray -name pass_n -dev nfet_01v8 -w 3 -nf 12 -imax 1m
+
+# Long NMOS fingers, which the generator writes in whole lambdas
+case mat::passarray -name pass_n_long -dev nfet_01v8 -w 10 -nf 30 -l 0.5 -imax 3m
 case mat::passarray -name pass_lvt -dev pfet_01v8_lvt -w 4 -nf 16 -l 0.35 -imax 2m

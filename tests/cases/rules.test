@@ -54,3 +54,23 @@ test rules-mos-min {the kit's minimum W and L per flavour} -body {
 test rules-si {SPICE scale suffixes} -body {
     list [mat::si_value 5m] [mat::si_value 500u] [mat::si_value 2e-3] [mat::si_value 5x]
 } -result {0.005 0.0005 0.002 {}}
+
+proc mag_file {name header} {
+    set path [file join [mat::outdir mag_read] $name.mag]
+    set f [open $path w]
+    puts $f "magic\ntech sky130A\n${header}timestamp 0\n<< metal1 >>\nrect -3 -1 5 7\n<< end >>"
+    close $f
+    return $path
+}
+
+test mag-scale-lambda {a cell written in whole lambdas reads back on the 5 nm grid} -body {
+    dict get [mat::read_mag [mag_file lambda {}]] layers metal1
+} -result {{-6 -2 10 14}}
+
+test mag-scale-half {a cell written in half lambdas reads back unchanged} -body {
+    dict get [mat::read_mag [mag_file half "magscale 1 2\n"]] layers metal1
+} -result {{-3 -1 5 7}}
+
+test mag-scale-off-grid {a cell in units finer than the grid fails} -body {
+    mat::read_mag [mag_file quarter "magscale 1 4\n"]
+} -returnCodes error -match glob -result {*off the internal grid*}

@@ -104,8 +104,8 @@ diffusion contacts and the mcon cuts over them (585 ohm a p-diffusion contact an
 
 ## Measured on the sweep
 
-`make prims` draws 15 pair cases and 7 pass array cases, and
-`signoff run signoff/prims.toml` passes DRC and LVS on all 22. The LDO's pass
+`make prims` draws 15 pair cases and 8 pass array cases, and
+`signoff run signoff/prims.toml` passes DRC and LVS on all 23. The LDO's pass
 array (`mpo_ldo`) is extracted with wire resistance and simulated at the LDO's
 nine corners with its gate at 0.15 V, VIN 1.44 V and 5 mA. Its drop ranges from
 67.1 mV to 144.5 mV (sf_cold), against the 250 mV of the LDO's dropout row.
