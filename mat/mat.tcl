@@ -45,9 +45,7 @@ proc mat::parse_options {cmd argv spec} {
     foreach entry $spec {
         lassign $entry opt kind default
         dict set kinds $opt $kind
-        if {$kind eq "flag"} {
-            dict set opts $opt 0
-        } elseif {$default ne "required"} {
+        if {$default ne "required"} {
             dict set opts $opt $default
         }
     }
@@ -58,11 +56,6 @@ proc mat::parse_options {cmd argv spec} {
             error "$cmd: unknown option '$opt' (known: [join [dict keys $kinds] {, }])"
         }
         set kind [dict get $kinds $opt]
-        if {$kind eq "flag"} {
-            dict set opts $opt 1
-            incr i
-            continue
-        }
         if {$i + 1 >= [llength $argv]} {
             error "$cmd: option $opt needs a value"
         }
@@ -308,6 +301,7 @@ proc mat::read_mag {path} {
     set f [open $path]
     set text [read $f]
     close $f
+
     # Magic writes a cell in the coarsest units that hold its geometry and
     # states them in a magscale line, which is absent for whole lambdas
     lassign {1 1} fa fb
