@@ -351,9 +351,8 @@ proc mat::passarray::resistance {plan w row_w height columns} {
 proc mat::passarray::contact_resistance {pol w columns} {
     set diffc [expr {$pol eq "p" ? "pdc" : "ndc"}]
     set height [expr {$w - 2 * [dict get $::sky130::ruleset diff_surround]}]
-    set size [mat::rules::get mcon.size]
-    set licon [mat::cuts_across $height $size [mat::rules::get li.space] 0]
-    set mcon [mat::cuts_across $height $size [mat::rules::get mcon.space] 0]
+    set licon [mat::cuts_across $height [mat::rules::get licon.size] [mat::rules::get licon.space] 0]
+    set mcon [mat::cuts_across $height [mat::rules::get mcon.size] [mat::rules::get mcon.space] 0]
     set per_net [expr {$columns / 2.0}]
     set one [expr {[mat::rules::contact_ohm $diffc] / $licon + [mat::rules::contact_ohm mcon] / $mcon}]
     return [expr {2 * $one / $per_net}]

@@ -19,6 +19,7 @@ namespace eval mat::rules {
         nwell.width 0.84     nwell.space 1.27 \
         nwell.over_tap 0.18  nwell.over_pdiff 0.18 \
         ptap.to_nwell 0.13   ndiff.to_nwell 0.34 \
+        licon.size 0.17      licon.space 0.17 \
         licon.poly_over 0.08 licon.li_over 0.08  licon.tap_over 0.12 \
         mcon.m1_over 0.03    mcon.m1_over_end 0.06 \
         via1.metal_grow 0.05 via2.metal_grow 0.05 \

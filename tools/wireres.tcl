@@ -3,18 +3,17 @@
 # node is the reference, and the result is the power-equivalent resistance
 # sum(I_k V_k) / I^2 of the net's resistor network.
 
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] mat]
+package require mat
+
 namespace eval wireres {}
 
 proc wireres::si {text} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
-    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumk])?$} $text -> mant suffix]} {
+    set value [mat::si_value $text]
+    if {$value eq {}} {
         error "wireres: cannot read the value '$text'"
     }
-    set suffix [string tolower $suffix]
-    if {$suffix eq {}} {
-        return [expr {double($mant)}]
-    }
-    return [expr {$mant * [dict get $scale $suffix]}]
+    return $value
 }
 
 proc wireres::on_net {node net} {
