@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SWEEPS := tests/cases/pair.tcl tests/cases/passarray.tcl
 
-.PHONY: all prims draw unit review test clean
+.PHONY: all prims draw unit review loopstudy test clean
 
 all: prims
 
@@ -37,6 +37,10 @@ unit:
 review:
 	sh analysis/review/run.sh
 	! env PDK_ROOT=/nonexistent sh analysis/review/run.sh 2>/dev/null
+
+# The macromodel study of the LDO loop, its report and plots (outside CI)
+loopstudy:
+	tclsh tools/loopstudy.tcl
 
 test: unit prims review
 

@@ -1,0 +1,1011 @@
+# Macromodel study of the LDO loop over the load range.  Every strategy in
+# xschem/study runs the loop, psrr and load_step benches and the pole-zero
+# deck of the loop opened at VSENSE at the study corners and loads.  The
+# figures are judged against the specification's own limits, and the report
+# with its tables and Bode plots is written to doc/.
+
+set loopstudy_home [file dirname [file dirname [file normalize [info script]]]]
+source [file join $loopstudy_home tools spicerun.tcl]
+
+namespace eval loopstudy {
+    variable root $::loopstudy_home
+    variable corner_names {tt sf_cold fs_hot}
+    variable loads {0 10u 100u 1m 5m}
+    variable psrr_loads {0 5m}
+    variable strategies {a b c}
+    variable chosen c
+    variable hand_strategy a
+    variable rows {pm gm psrr_10k undershoot overshoot}
+    variable pz_reach 1e11
+    variable ties {1m 100u 10u 10m 1u}
+}
+
+# The worst of a dict of figures: the smallest for a lower limit (min), the
+# largest for an upper one (max), as a list of key and value
+proc loopstudy::worst {values sense} {
+    if {$sense ni {min max}} {
+        error "loopstudy: unknown sense '$sense'"
+    }
+    if {![dict size $values]} {
+        error "loopstudy: no figure to judge"
+    }
+    set best_key {}
+    set best {}
+    dict for {key value} $values {
+        if {![string is double -strict $value]} {
+            error "loopstudy: $key is '$value', not a number"
+        }
+        if {$best eq {} || ($sense eq "min" && $value < $best) || ($sense eq "max" && $value > $best)} {
+            set best $value
+            set best_key $key
+        }
+    }
+    return [list $best_key $best]
+}
+
+# Poles in the right half-plane.  The opened-loop deck's own DC tie adds poles
+# below 1 rad/s, which are left out.
+proc loopstudy::rhp {poles} {
+    set count 0
+    foreach pole $poles {
+        lassign $pole re im
+        if {$re > 0 && hypot($re, $im) >= 1.0} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# Whether a pole search decides the question.  ngspice's search can give up
+# on the device-internal poles near 1e13 rad/s after it has found all the
+# lower ones, so a search that gave up still decides when the poles it found
+# reach pz_reach, well above the loop bench's 10 GHz.
+proc loopstudy::pz_decided {poles gave_up} {
+    variable pz_reach
+    if {!$gave_up} {
+        return 1
+    }
+    set largest 0.0
+    foreach pole $poles {
+        lassign $pole re im
+        set largest [expr {max($largest, hypot($re, $im))}]
+    }
+    return [expr {$largest >= $pz_reach}]
+}
+
+# Least damping ratio of a complex pole pair, or an empty string when every
+# pole is real
+proc loopstudy::damping {poles} {
+    set least {}
+    foreach pole $poles {
+        lassign $pole re im
+        set magnitude [expr {hypot($re, $im)}]
+        if {$im == 0 || $magnitude < 1.0} continue
+        set zeta [expr {-$re / $magnitude}]
+        if {$least eq {} || $zeta < $least} {
+            set least $zeta
+        }
+    }
+    return $least
+}
+
+# Limits of the judged rows, as figure, min and max
+proc loopstudy::limits {path} {
+    variable rows
+    set found [dict create]
+    foreach row [spicerun::rows $path spec] {
+        if {![dict exists $row name] || [dict get $row name] ni $rows} continue
+        set name [dict get $row name]
+        foreach sense {min max} {
+            if {![dict exists $row $sense]} {
+                dict set row $sense {}
+            }
+        }
+        dict set found $name [dict create figure [dict get $row figure] \
+            min [dict get $row min] max [dict get $row max]]
+    }
+    foreach name $rows {
+        if {![dict exists $found $name]} {
+            error "loopstudy: $path has no row $name"
+        }
+    }
+    return $found
+}
+
+# Whether a figure meets a row's limits
+proc loopstudy::meets {limit value} {
+    set min [dict get $limit min]
+    set max [dict get $limit max]
+    if {$min ne {} && $value < $min} {
+        return 0
+    }
+    if {$max ne {} && $value > $max} {
+        return 0
+    }
+    return 1
+}
+
+# A SPICE number with its scale suffix, or an empty string
+proc loopstudy::si {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkgt])?$} $text -> mantissa suffix]} {
+        return {}
+    }
+    set suffix [string tolower $suffix]
+    if {$suffix eq {}} {
+        return [expr {double($mantissa)}]
+    }
+    return [expr {$mantissa * [dict get $scale $suffix]}]
+}
+
+# A number written back with its scale suffix, such as 400n for 4e-7
+proc loopstudy::si_text {value} {
+    if {$value == 0} {
+        return 0
+    }
+    foreach {suffix scale} {t 1e12 g 1e9 meg 1e6 k 1e3 {} 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} {
+        if {abs($value) >= $scale * 0.999999} {
+            return "[format %.3g [expr {$value / $scale}]]$suffix"
+        }
+    }
+    return [format %.4g $value]
+}
+
+# Parameters of a strategy: the macromodel's defaults, then the strategy's own
+proc loopstudy::parameters {macro strategy} {
+    set found [dict create]
+    foreach {path pattern} [list $macro {^\.subckt ldo_macro} $strategy {^X\w+ .* ldo_macro}] {
+        set inside 0
+        foreach line [split [spicerun::read_text $path] \n] {
+            if {[regexp -nocase $pattern $line]} {
+                set inside 1
+                continue
+            }
+            if {!$inside} continue
+            if {![string match +* $line]} break
+            foreach {all name value} [regexp -all -inline {(\w+)=(\S+)} $line] {
+                set number [si $value]
+                if {$number eq {}} {
+                    error "loopstudy: $path sets $name to '$value'"
+                }
+                dict set found $name $number
+            }
+        }
+        if {!$inside} {
+            error "loopstudy: $path holds no ldo_macro parameters"
+        }
+    }
+    return $found
+}
+
+# Zero-load current of each branch at IBIAS = 1 uA, in uA.  The folded first
+# stage carries its tail current twice, the second stage and the transient
+# path each have a bias branch beside their output, and the replica-biased
+# branches carry the divider current over their ratio.
+proc loopstudy::budget {p} {
+    set divider 2.5
+    set ratio_t [expr {[dict get $p nt] > 0 ? $divider / [dict get $p nt] : 0}]
+    set ratio_a [expr {[dict get $p na] > 0 ? $divider / [dict get $p na] : 0}]
+    set ratio_k [expr {[dict get $p nak] > 0 ? $divider / [dict get $p nak] : 0}]
+    set ik [expr {[dict get $p ik1] + [dict get $p ik2]}]
+    set budget [list \
+        "feedback divider" $divider \
+        "IBIAS mirrors" 1.5 \
+        "first stage" [expr {2e6 * [dict get $p i1]}] \
+        "second stage" [expr {2e6 * [dict get $p i2]}] \
+        "EAF branch" [expr {$ik > 0 && [dict get $p ck] > 0 ? 1e6 * $ik : 0}] \
+        "MF" [expr {1e6 * [dict get $p if]}] \
+        "Mt1" [expr {[dict get $p nt] > 0 ? 1e6 * [dict get $p it0] + $ratio_t : 0}] \
+        "transient path" [expr {2e6 * [dict get $p itr] + ([dict get $p itr] > 0 ? 0.5 : 0)}] \
+        "load-adaptive bias" [expr {$ratio_a + $ratio_k}]]
+    return $budget
+}
+
+proc loopstudy::load_label {load} {
+    return [expr {$load eq "0" ? "0" : "[string map {u " uA" m " mA"} $load]"}]
+}
+
+proc loopstudy::number {value {digits 1}} {
+    if {$value eq {}} {
+        return "-"
+    }
+    return [format "%.${digits}f" $value]
+}
+
+# The bench's IBIAS source, and the macromodel under a strategy's parameters
+proc loopstudy::source_file {} {
+    variable root
+    return [file join $root benches ldo ibias_source.spice]
+}
+
+proc loopstudy::circuits {strategy_file} {
+    variable root
+    return [list [source_file] [file join $root xschem study macro.spice] $strategy_file]
+}
+
+# Every run of the study, as a dict of folder by strategy, corner, bench and
+# load.  The chosen strategy runs at every corner of the specification, the
+# others at the study corners.
+proc loopstudy::prepare {work} {
+    variable root
+    variable corner_names
+    variable loads
+    variable psrr_loads
+    variable strategies
+    variable chosen
+    variable ties
+    set limits_file [file join $root signoff ldo.limits.toml]
+    set names {}
+    foreach row [spicerun::rows $limits_file corner] {
+        lappend names [dict get $row name]
+    }
+    set every [spicerun::corners $limits_file $names]
+
+    # IBIAS of each corner, which scales the divider and Rk as the resistor does
+    set folders {}
+    foreach corner $every {
+        lappend folders [spicerun::prepare [file join $work ibias [dict get $corner name]] \
+            [spicerun::header $corner {iload 0}] [list [source_file]] [file join $root xschem study ibias.sp]]
+    }
+    spicerun::run $folders
+    set scale [dict create]
+    foreach corner $every folder $folders {
+        set ibias [dict get [spicerun::figures $folder] ibias_ua]
+        if {$ibias <= 0} {
+            error "loopstudy: IBIAS of [dict get $corner name] is $ibias uA"
+        }
+        dict set scale [dict get $corner name] [expr {1.0 / $ibias}]
+    }
+
+    set runs [dict create]
+    set corners [dict create]
+    foreach strategy $strategies {
+        set includes [circuits [file join $root xschem study ldo_$strategy.spice]]
+        dict set corners $strategy [expr {$strategy eq $chosen ? $every : [spicerun::corners $limits_file $corner_names]}]
+        foreach corner [dict get $corners $strategy] {
+            set name [dict get $corner name]
+            set benches [list load_step 0]
+            foreach load $loads {
+                lappend benches loop $load pz $load
+            }
+            foreach load $psrr_loads {
+                lappend benches psrr $load
+            }
+            foreach {bench load} $benches {
+                set deck [expr {$bench eq "pz" ? [file join $root xschem study pz.sp] \
+                    : [file join $root benches ldo $bench.sp]}]
+                set folder [file join $work $strategy $name $bench-$load]
+                set header [spicerun::header $corner [list iload $load rscale [dict get $scale $name] tie [lindex $ties 0]]]
+                spicerun::prepare $folder $header $includes $deck
+                dict set runs $strategy $name $bench $load $folder
+            }
+        }
+    }
+    dict set corners every $every
+    return [list $corners $runs $scale]
+}
+
+# The poles of a search that decided.  One that gave up fails with the error
+# code GAVE_UP, even where it left too little to read.
+proc loopstudy::search {folder} {
+    variable pz_reach
+    set gave_up [spicerun::search_gave_up $folder]
+    if {[catch {spicerun::poles $folder} poles] && !$gave_up} {
+        error $poles
+    }
+    if {$gave_up && ([catch {spicerun::poles $folder} poles] || ![pz_decided $poles 1])} {
+        return -code error -errorcode GAVE_UP "the pole search gave up below [format %.3g $pz_reach] rad/s"
+    }
+    return $poles
+}
+
+# A pole-zero run again with another time constant for the deck's DC tie,
+# which moves nothing but the tie's own pole and often lets the search finish
+proc loopstudy::retry {folder tie} {
+    set copy "$folder-tie$tie"
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $folder .spiceinit] $copy
+    set deck [spicerun::read_text [file join $folder run.sp]]
+    if {![regsub -line {^\.param tie=\S+$} $deck ".param tie=$tie" deck]} {
+        error "loopstudy: $folder sets no tie"
+    }
+    spicerun::write_text [file join $copy run.sp] $deck
+    return $copy
+}
+
+# The poles of a pole-zero run that has already run once, tried again with
+# each tie in turn until a search decides
+proc loopstudy::decided_poles {folder} {
+    variable ties
+    foreach tie [lrange $ties 1 end] {
+        if {![catch {search $folder} poles options]} {
+            return $poles
+        }
+        if {[dict get $options -errorcode] ne "GAVE_UP"} {
+            error $poles
+        }
+        set folder [retry $folder $tie]
+        spicerun::run [list $folder]
+    }
+    if {[catch {search $folder} poles]} {
+        error "loopstudy: the pole search in $folder gave up with every tie"
+    }
+    return $poles
+}
+
+# The number of poles that most decided searches of a strategy found.  The
+# network's reactive elements fix it, so a search that finds another number
+# has missed poles or found roots that are not there.
+proc loopstudy::usual_count {counts} {
+    if {![llength $counts]} {
+        error "loopstudy: no pole search decided"
+    }
+    set tally [dict create]
+    foreach count $counts {
+        dict incr tally $count
+    }
+    set best {}
+    dict for {count times} $tally {
+        if {$best eq {} || $times > $most || ($times == $most && $count < $best)} {
+            set best $count
+            set most $times
+        }
+    }
+    return $best
+}
+
+# Figures of every run.  A run that failed is kept as its error message.  A
+# pole search that gave up, or found another number of poles than the
+# strategy's usual count, is tried again with each tie in turn.
+proc loopstudy::collect {runs} {
+    variable ties
+    set results [dict create]
+    set failures [dict create]
+    set searches [dict create]
+    set again [dict create]
+    dict for {strategy by_corner} $runs {
+        dict for {corner by_bench} $by_corner {
+            dict for {bench by_load} $by_bench {
+                dict for {load folder} $by_load {
+                    set key [list $strategy $corner $bench $load]
+                    dict set results {*}$key [dict create]
+                    if {$bench eq "pz"} {
+                        if {[catch {search $folder} poles options]} {
+                            dict set failures $key $poles
+                            if {[dict get $options -errorcode] eq "GAVE_UP"} {
+                                dict set again $key $folder
+                            }
+                        } else {
+                            dict set searches $key [list $folder $poles 1m]
+                        }
+                    } elseif {[catch {spicerun::figures $folder} figures]} {
+                        dict set failures $key $figures
+                    } else {
+                        dict set results {*}$key $figures
+                    }
+                }
+            }
+        }
+    }
+
+    # The usual count of each strategy, and the searches that differ from it
+    set usual [dict create]
+    dict for {strategy by_corner} $runs {
+        set counts {}
+        dict for {key search} $searches {
+            if {[lindex $key 0] eq $strategy} {
+                lappend counts [llength [lindex $search 1]]
+            }
+        }
+        if {[llength $counts]} {
+            dict set usual $strategy [usual_count $counts]
+        }
+    }
+    dict for {key search} $searches {
+        lassign $search folder poles
+        set expected [dict get $usual [lindex $key 0]]
+        if {[llength $poles] != $expected} {
+            dict set failures $key "the pole search found [llength $poles] poles where the network has $expected"
+            dict set again $key $folder
+            dict unset searches $key
+        }
+    }
+
+    foreach tie [lrange $ties 1 end] {
+        if {![dict size $again]} break
+        set copies [dict create]
+        dict for {key folder} $again {
+            dict set copies $key [retry $folder $tie]
+        }
+        spicerun::run [dict values $copies]
+        set again [dict create]
+        dict for {key folder} $copies {
+            set expected [dict get $usual [lindex $key 0]]
+            if {[catch {search $folder} poles options]} {
+                dict set failures $key $poles
+                if {[dict get $options -errorcode] eq "GAVE_UP"} {
+                    dict set again $key $folder
+                }
+            } elseif {[llength $poles] != $expected} {
+                dict set failures $key "the pole search found [llength $poles] poles where the network has $expected"
+                dict set again $key $folder
+            } else {
+                dict set searches $key [list $folder $poles $tie]
+                dict unset failures $key
+            }
+        }
+    }
+    dict for {key search} $searches {
+        lassign $search folder poles tie
+        dict set results {*}$key [dict create rhp [rhp $poles] damping [damping $poles] \
+            poles [llength $poles] tie $tie]
+    }
+
+    set lines {}
+    dict for {key message} $failures {
+        lappend lines "[join $key { }]: $message"
+    }
+    return [list $results $lines]
+}
+
+# One figure of every point where it was printed, keyed by corner and load
+proc loopstudy::gather {results strategy bench figure} {
+    set values [dict create]
+    dict for {corner by_bench} [dict get $results $strategy] {
+        if {![dict exists $by_bench $bench]} continue
+        dict for {load figures} [dict get $by_bench $bench] {
+            if {[dict exists $figures $figure] && [dict get $figures $figure] ne {}} {
+                dict set values "$corner [load_label $load]" [dict get $figures $figure]
+            }
+        }
+    }
+    return $values
+}
+
+# Worst figure of each row, with the point where it falls and whether the
+# row holds; a row with a point that printed nothing does not hold
+proc loopstudy::verdicts {results strategy limits corners} {
+    variable loads
+    variable psrr_loads
+    set verdicts [dict create]
+    foreach {row bench figure points} [list \
+        pm loop pm_deg [llength $loads] \
+        gm loop gm_db [llength $loads] \
+        psrr_10k psrr psrr_10k_db [llength $psrr_loads] \
+        undershoot load_step undershoot_mv 1 \
+        overshoot load_step overshoot_mv 1] {
+        set limit [dict get $limits $row]
+        set values [gather $results $strategy $bench $figure]
+        set sense [expr {[dict get $limit min] ne {} ? "min" : "max"}]
+        set expected [expr {$points * [llength $corners]}]
+        if {![dict size $values]} {
+            dict set verdicts $row [list {} {} 0 "no point printed $figure"]
+            continue
+        }
+        lassign [worst $values $sense] where value
+        set holds [meets $limit $value]
+        set note {}
+        if {[dict size $values] < $expected} {
+            set holds 0
+            set note "[expr {$expected - [dict size $values]}] of $expected points printed no $figure"
+        }
+        dict set verdicts $row [list $value $where $holds $note]
+    }
+    set rhp [gather $results $strategy pz rhp]
+    set unstable 0
+    dict for {point count} $rhp {
+        incr unstable $count
+    }
+    set expected [expr {[llength $loads] * [llength $corners]}]
+    set undecided [expr {$expected - [dict size $rhp]}]
+    dict set verdicts rhp [list $unstable $undecided [expr {$unstable == 0 && $undecided == 0}] \
+        [expr {$undecided ? "$undecided of $expected pole searches did not decide" : ""}]]
+    return $verdicts
+}
+
+# A name as gnuplot's enhanced text shows it unchanged
+proc loopstudy::plain {text} {
+    return [string map {_ \\_} $text]
+}
+
+# Bode plot of one strategy at one corner, every load in one picture
+proc loopstudy::bode_plot {runs strategy corner path} {
+    variable loads
+    set magnitude {}
+    set phase {}
+    foreach load $loads {
+        set data [file join [dict get $runs $strategy $corner loop $load] bode.dat]
+        if {![file readable $data]} continue
+        set title [load_label $load]
+        lappend magnitude "'$data' using 1:2 with lines title '$title'"
+        lappend phase "'$data' using 1:4 with lines title '$title'"
+    }
+    if {![llength $magnitude]} {
+        return 0
+    }
+    set script [join [list \
+        "set terminal pngcairo size 900,700 font ',10'" \
+        "set output '$path'" \
+        "set multiplot layout 2,1 title 'strategy ($strategy), [plain $corner], loop gain by Tian probe'" \
+        "set logscale x" \
+        "set xrange \[1:1e10\]" \
+        "set format x '10^{%L}'" \
+        "set grid" \
+        "set key outside right" \
+        "set ylabel 'gain (dB)'" \
+        "set yrange \[-80:120\]" \
+        "plot [join $magnitude {, }], 0 with lines lc rgb 'black' notitle" \
+        "set ylabel 'phase (deg)'" \
+        "set xlabel 'frequency (Hz)'" \
+        "set yrange \[-360:0\]" \
+        "plot [join $phase {, }], -180 with lines lc rgb 'black' notitle" \
+        "unset multiplot"] \n]
+    exec gnuplot << $script
+    return 1
+}
+
+# VOUT through the load step at every corner
+proc loopstudy::step_plot {runs strategy corners path} {
+    set curves {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set data [file join [dict get $runs $strategy $name load_step 0] step.dat]
+        if {![file readable $data]} continue
+        lappend curves "'$data' using (\$1*1e6):2 with lines title '[plain $name]'"
+    }
+    if {![llength $curves]} {
+        return 0
+    }
+    set script [join [list \
+        "set terminal pngcairo size 900,450 font ',10'" \
+        "set output '$path'" \
+        "set title 'strategy ($strategy), VOUT on a 0 to 5 mA step at 5 us and back at 25 us, 200 ns edges'" \
+        "set grid" \
+        "set xlabel 'time (us)'" \
+        "set ylabel 'VOUT (V)'" \
+        "set yrange \[0.9:1.5\]" \
+        "plot [join $curves {, }]"] \n]
+    exec gnuplot << $script
+    return 1
+}
+
+proc loopstudy::heading {strategy} {
+    variable root
+    set first [lindex [split [spicerun::read_text [file join $root xschem study ldo_$strategy.spice]] \n] 0]
+    regsub {^\*\s*} $first {} first
+    return $first
+}
+
+# Two figures of a strategy at tt compared with hand analysis: the zero-load
+# VOUT pole against (gmp + gmf) Cm / ((Cm + Cgg) CL), and the 5 mA crossover
+# against equation (10) of the reference paper
+proc loopstudy::hand_checks {work strategy} {
+    variable root
+    set corner [lindex [spicerun::corners [file join $root signoff ldo.limits.toml] tt] 0]
+    set study [file join $root xschem study]
+    set strategy_file [file join $study ldo_$strategy.spice]
+    set includes [circuits $strategy_file]
+    set folders [dict create]
+    variable ties
+    foreach {name deck load} [list op0 [file join $study op.sp] 0 op5 [file join $study op.sp] 5m \
+        pz0 [file join $study pz.sp] 0 loop5 [file join $root benches ldo loop.sp] 5m] {
+        dict set folders $name [spicerun::prepare [file join $work hand $strategy $name] \
+            [spicerun::header $corner [list iload $load rscale 1 tie [lindex $ties 0]]] $includes $deck]
+    }
+    spicerun::run [dict values $folders]
+    set op0 [spicerun::figures [dict get $folders op0]]
+    set op5 [spicerun::figures [dict get $folders op5]]
+    set poles [decided_poles [dict get $folders pz0]]
+    set loop5 [spicerun::figures [dict get $folders loop5]]
+    set p [parameters [file join $study macro.spice] $strategy_file]
+    set load_capacitance 100e-12
+    set pi 3.14159265358979
+
+    # VOUT pole at zero load, and the real pole of the opened loop nearest to it
+    set kb [dict get $op0 kb]
+    set nut [dict get $op0 nut_v]
+    set gmf [expr {[dict get $p cf] > 1e-15 ? [dict get $p if] * $kb / $nut : 0.0}]
+    set cm [dict get $p cm]
+    set hand_pole [expr {([dict get $op0 gmp_s] + $gmf) * $cm / (($cm + [dict get $op0 cgg_f]) * $load_capacitance)}]
+    if {$hand_pole <= 0} {
+        error "loopstudy: strategy ($strategy) has no Cm, so the VOUT pole formula does not apply"
+    }
+    set nearest {}
+    foreach pole $poles {
+        lassign $pole re im
+        if {$im != 0 || $re >= 0} continue
+        set distance [expr {abs(log(-$re / $hand_pole))}]
+        if {$nearest eq {} || $distance < $nearest_distance} {
+            set nearest [expr {-$re}]
+            set nearest_distance $distance
+        }
+    }
+    if {$nearest eq {}} {
+        error "loopstudy: strategy ($strategy) has no real pole at zero load"
+    }
+
+    # Crossover at 5 mA by equation (10)
+    set kb [dict get $op5 kb]
+    set nut [dict get $op5 nut_v]
+    set gm1 [expr {[dict get $p i1] * $kb / (2 * $nut)}]
+    set gmk1 [expr {[dict get $p ik1] * $kb / $nut}]
+    set rok [expr {1.0 / ([dict get $p ik2] * $kb / $nut + [dict get $p ik2] / [dict get $p vak])}]
+    set rop [expr {1.0 / ([dict get $op5 gds_s] + 1.0 / 480e3)}]
+    set beta [expr {200.0 / 480.0}]
+    if {[dict get $p ck] <= 0 || $gmk1 <= 0} {
+        error "loopstudy: strategy ($strategy) has no EAF branch, so equation (10) does not apply"
+    }
+    set hand_ugf [expr {$gm1 * [dict get $op5 gmp_s] * $rop / ([dict get $p ck] * $gmk1 * $rok) * $beta / (2 * $pi)}]
+    if {![dict exists $loop5 ugf_mhz]} {
+        error "loopstudy: strategy ($strategy) printed no crossover at 5 mA"
+    }
+    return [dict create \
+        vout_pole_hand_khz [expr {$hand_pole / (2 * $pi) / 1e3}] \
+        vout_pole_sim_khz [expr {$nearest / (2 * $pi) / 1e3}] \
+        ugf_hand_mhz [expr {$hand_ugf / 1e6}] \
+        ugf_sim_mhz [dict get $loop5 ugf_mhz]]
+}
+
+# A copy of a strategy with one parameter set to another value
+proc loopstudy::variant {strategy_file name value path} {
+    set text [spicerun::read_text $strategy_file]
+    if {[regsub "(\\s)$name=\\S+" $text "\\1$name=$value" text] == 0} {
+        regsub {\n\.ends} $text "\n+ $name=$value\n.ends" text
+    }
+    spicerun::write_text $path $text
+    return $path
+}
+
+# Supply rejection of the chosen strategy at tt when n2 follows VIN only in part
+proc loopstudy::sensitivity {work} {
+    variable root
+    variable chosen
+    variable psrr_loads
+    set corner [lindex [spicerun::corners [file join $root signoff ldo.limits.toml] tt] 0]
+    set study [file join $root xschem study]
+    set folders [dict create]
+    foreach share {1 0.95 0.9 0.5 0} {
+        set folder [file join $work share $share]
+        file mkdir $folder
+        set copy [variant [file join $study ldo_$chosen.spice] kn2 $share [file join $folder ldo.spice]]
+        foreach load $psrr_loads {
+            dict set folders $share $load [spicerun::prepare [file join $folder psrr-$load] \
+                [spicerun::header $corner [list iload $load rscale 1]] \
+                [circuits $copy] [file join $root benches ldo psrr.sp]]
+        }
+    }
+    set all {}
+    dict for {share by_load} $folders {
+        lappend all {*}[dict values $by_load]
+    }
+    spicerun::run $all
+    set table [dict create]
+    dict for {share by_load} $folders {
+        dict for {load folder} $by_load {
+            dict set table $share $load [dict get [spicerun::figures $folder] psrr_10k_db]
+        }
+    }
+    return $table
+}
+
+# Small-signal targets of every stage of a strategy at tt, zero load and 5 mA
+proc loopstudy::targets {work strategy} {
+    variable root
+    set corner [lindex [spicerun::corners [file join $root signoff ldo.limits.toml] tt] 0]
+    set study [file join $root xschem study]
+    set strategy_file [file join $study ldo_$strategy.spice]
+    set p [parameters [file join $study macro.spice] $strategy_file]
+    set folders {}
+    foreach load {0 5m} {
+        lappend folders [spicerun::prepare [file join $work targets $strategy op-$load] \
+            [spicerun::header $corner [list iload $load rscale 1]] \
+            [circuits $strategy_file] [file join $study op.sp]]
+    }
+    spicerun::run $folders
+    set rows {}
+    foreach folder $folders {
+        set op [spicerun::figures $folder]
+        set kb [dict get $op kb]
+        set nut [dict get $op nut_v]
+        set ib1 [dict get $op ib1_a]
+        set i2 [expr {[dict get $p i2] * $kb}]
+        set column [dict create]
+        dict set column first [list [expr {$ib1 / (2 * $nut)}] $ib1 [expr {[dict get $p va1] / $ib1}] [dict get $p c1]]
+        dict set column second [list [expr {$i2 / $nut}] $i2 [expr {[dict get $p va2] / $i2}] \
+            [expr {[dict get $p c2] + [dict get $op cgg_f]}]]
+        dict set column pass [list [dict get $op gmp_s] [dict get $op ipass_a] \
+            [expr {1.0 / ([dict get $op gds_s] + 1.0 / 480e3)}] 100e-12]
+        if {[dict get $p nt] > 0} {
+            set it [expr {[dict get $p it0] + [dict get $op ipf_a] / [dict get $p nt]}]
+            dict set column mt1 [list [expr {$it / $nut}] $it [expr {$nut / $it}] [dict get $p ct1]]
+        }
+        if {[dict get $p ck] > 0} {
+            set ik [expr {$kb + ([dict get $p nak] > 0 ? [dict get $op ipf_a] / [dict get $p nak] / 1e-6 : 0)}]
+            set gk1 [expr {[dict get $p ik1] * $ik / $nut}]
+            set gk2 [expr {[dict get $p ik2] * $ik / $nut + [dict get $p ik2] / [dict get $p vak]}]
+            dict set column mk1 [list $gk1 [expr {[dict get $p ik1] * $ik}] {} {}]
+            dict set column mk2 [list $gk2 [expr {[dict get $p ik2] * $ik}] [expr {1.0 / $gk2}] [dict get $p cok]]
+        }
+        if {[dict get $p cf] > 1e-15} {
+            set imf [expr {[dict get $p if] * $kb}]
+            dict set column mf [list [expr {$imf / $nut}] $imf {} {}]
+        }
+        lappend rows $column
+    }
+    return $rows
+}
+
+# Whether a simulated figure lies within a relative tolerance of its hand value
+proc loopstudy::agrees {hand simulated tolerance} {
+    if {![string is double -strict $hand] || ![string is double -strict $simulated] || $hand <= 0 || $simulated <= 0} {
+        error "loopstudy: cannot compare '$simulated' with '$hand'"
+    }
+    set ratio [expr {double($simulated) / $hand}]
+    return [expr {$ratio <= 1 + $tolerance && $ratio >= 1.0 / (1 + $tolerance)}]
+}
+
+# The report, in Markdown
+proc loopstudy::report {corners runs scale results failures limits hand shares targets out} {
+    variable root
+    variable loads
+    variable psrr_loads
+    variable strategies
+    set macro [file join $root xschem study macro.spice]
+    set figures_folder [file join $out loopstudy]
+    file mkdir $figures_folder
+    set lines {}
+    lappend lines "# LDO loop study" {}
+    lappend lines "Generated by \`make loopstudy\` (tools/loopstudy.tcl) from the macromodels in \`xschem/study/\`. Do not edit it by hand." {}
+    lappend lines "Each strategy is the macromodel \`ldo_macro\` with its own parameters, around the kit pass device (\`pfet_01v8\`, W 560 um, L 0.18 um) with 100 pF at VOUT. The benches are the LDO's own \`loop\`, \`psrr\` and \`load_step\` decks, and the pole-zero deck opens the loop at VSENSE. The divider and Rk follow the IBIAS of each corner, as a \`res_xhigh_po\` resistor with its declared coefficient does." {}
+
+    lappend lines "## Corners" {}
+    lappend lines "| corner | process | VIN (V) | temperature (C) | IBIAS (uA) | divider and Rk scale |"
+    lappend lines "| --- | --- | --- | --- | --- | --- |"
+    foreach corner [dict get $corners every] {
+        set name [dict get $corner name]
+        set s [dict get $scale $name]
+        lappend lines "| $name | [dict get $corner process] | [dict get $corner vdd] | [dict get $corner temp] | [format %.3f [expr {1.0 / $s}]] | [format %.3f $s] |"
+    }
+    lappend lines {}
+
+    variable chosen
+    variable corner_names
+    variable pz_reach
+    variable ties
+    lappend lines "## Summary" {}
+    lappend lines "The worst figure of each row over the study points, and whether it holds. Loops are run at iload 0, 10 uA, 100 uA, 1 mA and 5 mA, supply rejection at 0 and 5 mA. Strategy ($chosen), the one we build, runs at all nine corners of the specification, the others at [join $corner_names {, }]. A right-half-plane pole in the opened loop disqualifies a strategy. A pole search decides when it finishes with the strategy's usual number of poles, or when what it found before giving up reaches [format %.0e $pz_reach] rad/s; otherwise it is tried again with another time constant of the deck's DC tie ([join $ties {, }] F behind 1 kohm), and a point where no try decides stays undecided." {}
+    set header "| strategy |"
+    set rule "| --- |"
+    foreach row {pm gm psrr_10k undershoot overshoot} {
+        set limit [dict get $limits $row]
+        set bound [expr {[dict get $limit min] ne {} ? ">= [dict get $limit min]" : "<= [dict get $limit max]"}]
+        append header " $row ($bound) |"
+        append rule " --- |"
+    }
+    append header " RHP poles | zero-load current (uA) |"
+    append rule " --- | --- |"
+    lappend lines $header $rule
+    set all_verdicts [dict create]
+    foreach strategy $strategies {
+        set verdicts [verdicts $results $strategy $limits [dict get $corners $strategy]]
+        dict set all_verdicts $strategy $verdicts
+        set line "| ($strategy), [llength [dict get $corners $strategy]] corners |"
+        foreach row {pm gm psrr_10k undershoot overshoot} {
+            lassign [dict get $verdicts $row] value where holds
+            append line " [number $value] at $where, [expr {$holds ? "met" : "**missed**"}] |"
+        }
+        lassign [dict get $verdicts rhp] count undecided holds
+        if {$count > 0} {
+            append line " $count, **disqualified** |"
+        } elseif {$undecided > 0} {
+            append line " 0, **$undecided undecided** |"
+        } else {
+            append line " 0 |"
+        }
+        set total 0
+        foreach {branch current} [budget [parameters $macro [file join $root xschem study ldo_$strategy.spice]]] {
+            set total [expr {$total + $current}]
+        }
+        append line " [format %.1f $total] |"
+        lappend lines $line
+    }
+    lappend lines {}
+
+    variable hand_strategy
+    variable chosen
+    lappend lines "## Hand checks" {}
+    lappend lines "Strategy ($hand_strategy) at tt, the hand value from the operating point of the pass device and the macromodel's own transconductances." {}
+    lappend lines "| figure | hand | macromodel | ratio |"
+    lappend lines "| --- | --- | --- | --- |"
+    foreach {label hand_key sim_key unit} {
+        "VOUT pole at zero load, (gmp + gmf) Cm / ((Cm + Cgg) CL), against the nearest real pole of the opened loop" vout_pole_hand_khz vout_pole_sim_khz kHz
+        "crossover at 5 mA, equation (10), against the loop bench" ugf_hand_mhz ugf_sim_mhz MHz} {
+        set h [dict get $hand $hand_key]
+        set m [dict get $hand $sim_key]
+        lappend lines "| $label | [format %.3g $h] $unit | [format %.3g $m] $unit | [format %.2f [expr {$m / $h}]] |"
+    }
+    lappend lines {}
+
+    lappend lines "## Targets of strategy ($chosen)" {}
+    lappend lines "Each stage of the chosen strategy at tt, from the macromodel's operating point at zero load and at 5 mA. The output of the pass device is VOUT with the divider, and its capacitance is the 100 pF load." {}
+    lappend lines "Values carry SPICE scale suffixes (u for micro, meg for mega)." {}
+    lappend lines "| stage | gm at 0 (S) | current at 0 (A) | output resistance at 0 (ohm) | capacitance at 0 (F) | gm at 5 mA (S) | current at 5 mA (A) | output resistance at 5 mA (ohm) | capacitance at 5 mA (F) |"
+    lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    lassign $targets zero full
+    foreach {stage label} {first "first stage, gmI at n1" second "second stage, gmII at n2 (with the pass gate)" pass "pass device MPO at VOUT" mt1 "Mt1 as Rt1 (with Ct1)" mk1 "MK1" mk2 "MK2 at nk" mf "MF"} {
+        if {![dict exists $zero $stage]} continue
+        set cells {}
+        foreach column [list $zero $full] {
+            lassign [dict get $column $stage] gm current resistance capacitance
+            lappend cells [si_text $gm] [si_text $current]
+            lappend cells [expr {$resistance eq {} ? "-" : [si_text $resistance]}]
+            lappend cells [expr {$capacitance eq {} ? "-" : [si_text $capacitance]}]
+        }
+        lappend lines "| $label | [join $cells { | }] |"
+    }
+    lappend lines {}
+
+    lappend lines "## How VIN ripple reaches n2" {}
+    lappend lines "Supply rejection at 10 kHz of strategy ($chosen) at tt when the node to which the second stage's output resistance returns carries only a share (kn2) of the VIN ripple, with the operating point unchanged. With kn2 = 1 the pass gate follows VIN and only the pass device's gds lets the ripple through." {}
+    lappend lines "| share of the ripple at the return of R2 | psrr at 10 kHz, 0 load (dB) | psrr at 10 kHz, 5 mA (dB) |"
+    lappend lines "| --- | --- | --- |"
+    dict for {share by_load} $shares {
+        lappend lines "| $share | [number [dict get $by_load 0]] | [number [dict get $by_load 5m]] |"
+    }
+    lappend lines {}
+
+    set factor 0
+    dict for {name s} $scale {
+        set factor [expr {max($factor, 1.0 / $s)}]
+    }
+    variable corner_names
+    foreach strategy $strategies {
+        set strategy_file [file join $root xschem study ldo_$strategy.spice]
+        set verdicts [dict get $all_verdicts $strategy]
+        set own [dict get $corners $strategy]
+        set shown {}
+        foreach corner $own {
+            if {[dict get $corner name] in $corner_names} {
+                lappend shown $corner
+            }
+        }
+        lappend lines "## Strategy ($strategy)" {}
+        lappend lines "[heading $strategy]." {}
+        set p [parameters $macro $strategy_file]
+        set names {}
+        dict for {name value} $p {
+            lappend names "$name = [si_text $value]"
+        }
+        lappend lines "Parameters: [join $names {, }]." {}
+
+        lappend lines "Every branch, the divider included, goes as 1/R of \`res_xhigh_po\` and grows by [format %.3f $factor] at the corner with the largest IBIAS." {}
+        lappend lines "| branch at zero load | IBIAS 1 uA (uA) | largest IBIAS (uA) |"
+        lappend lines "| --- | --- | --- |"
+        set total 0
+        set worst_total 0
+        foreach {branch current} [budget $p] {
+            set worst [expr {$current * $factor}]
+            set total [expr {$total + $current}]
+            set worst_total [expr {$worst_total + $worst}]
+            lappend lines "| $branch | [format %.2f $current] | [format %.2f $worst] |"
+        }
+        lappend lines "| total | [format %.2f $total] | [format %.2f $worst_total] |" {}
+
+        lappend lines "| corner | load | pm (deg) | gm (dB) | ugf (MHz) | RHP poles | least damping |"
+        lappend lines "| --- | --- | --- | --- | --- | --- | --- |"
+        foreach corner $own {
+            set name [dict get $corner name]
+            foreach load $loads {
+                set loop [dict get $results $strategy $name loop $load]
+                set pz [dict get $results $strategy $name pz $load]
+                set cells {}
+                foreach figure {pm_deg gm_db ugf_mhz} digits {1 1 3} {
+                    lappend cells [expr {[dict exists $loop $figure] ? [number [dict get $loop $figure] $digits] : "none"}]
+                }
+                lappend cells [expr {[dict exists $pz rhp] ? [dict get $pz rhp] : "undecided"}]
+                lappend cells [expr {[dict exists $pz damping] ? [expr {[dict get $pz damping] eq {} ? "all real" : [format %.2f [dict get $pz damping]]}] : "-"}]
+                lappend lines "| $name | [load_label $load] | [join $cells { | }] |"
+            }
+        }
+        lappend lines {}
+
+        lappend lines "| corner | psrr at 10 kHz, 0 load (dB) | psrr at 10 kHz, 5 mA (dB) | psrr at 1 MHz, 0 load (dB) | psrr at 1 MHz, 5 mA (dB) | undershoot (mV) | overshoot (mV) |"
+        lappend lines "| --- | --- | --- | --- | --- | --- | --- |"
+        foreach corner $own {
+            set name [dict get $corner name]
+            set cells {}
+            foreach figure {psrr_10k_db psrr_1m_db} {
+                foreach load $psrr_loads {
+                    set f [dict get $results $strategy $name psrr $load]
+                    lappend cells [expr {[dict exists $f $figure] ? [number [dict get $f $figure]] : "none"}]
+                }
+            }
+            set step [dict get $results $strategy $name load_step 0]
+            foreach figure {undershoot_mv overshoot_mv} {
+                lappend cells [expr {[dict exists $step $figure] ? [number [dict get $step $figure]] : "none"}]
+            }
+            lappend lines "| $name | [join $cells { | }] |"
+        }
+        lappend lines {}
+
+        foreach row {pm gm psrr_10k undershoot overshoot rhp} {
+            lassign [dict get $verdicts $row] value where holds note
+            if {$note ne {}} {
+                lappend lines "Note on $row: $note." {}
+            }
+        }
+
+        foreach corner $shown {
+            set name [dict get $corner name]
+            set picture [file join $figures_folder ${strategy}_bode_$name.png]
+            if {[bode_plot $runs $strategy $name $picture]} {
+                lappend lines "!\[strategy ($strategy), $name\](loopstudy/[file tail $picture])" {}
+            }
+        }
+        set picture [file join $figures_folder ${strategy}_step.png]
+        if {[step_plot $runs $strategy $shown $picture]} {
+            lappend lines "!\[strategy ($strategy), load step\](loopstudy/[file tail $picture])" {}
+        }
+    }
+
+    if {[llength $failures]} {
+        lappend lines "## Runs that failed" {}
+        foreach failure $failures {
+            lappend lines "- $failure"
+        }
+        lappend lines {}
+    }
+    spicerun::write_text [file join $out ldo_loop_study.md] [join $lines \n]
+}
+
+proc loopstudy::main {argv} {
+    variable root
+    variable strategies
+    set out [file join $root doc]
+    set work [file join $root build loopstudy]
+    foreach {key value} $argv {
+        switch -- $key {
+            --out { set out $value }
+            --work { set work $value }
+            --strategies { set strategies [split $value ,] }
+            --corners { set loopstudy::corner_names [split $value ,] }
+            default { error "loopstudy: unknown option $key" }
+        }
+    }
+    if {[catch {exec sh -c {command -v gnuplot}}]} {
+        error "loopstudy: gnuplot is not installed"
+    }
+    set limits [limits [file join $root signoff ldo.limits.toml]]
+    file delete -force $work
+    lassign [prepare $work] corners runs scale
+    set folders {}
+    dict for {strategy by_corner} $runs {
+        dict for {corner by_bench} $by_corner {
+            dict for {bench by_load} $by_bench {
+                lappend folders {*}[dict values $by_load]
+            }
+        }
+    }
+    spicerun::run $folders
+    lassign [collect $runs] results failures
+    variable hand_strategy
+    set hand [hand_checks $work $hand_strategy]
+    set shares [sensitivity $work]
+    variable chosen
+    set targets [targets $work $chosen]
+    report $corners $runs $scale $results $failures $limits $hand $shares $targets $out
+    foreach failure $failures {
+        puts "loopstudy: $failure"
+    }
+    puts "loopstudy: [llength $folders] runs, [llength $failures] failed, report in [file join $out ldo_loop_study.md]"
+    return [expr {[llength $failures] ? 1 : 0}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {loopstudy::main $argv} code]} {
+        puts stderr $code
+        exit 1
+    }
+    exit $code
+}

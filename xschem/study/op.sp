@@ -1,0 +1,36 @@
+LDO study operating point of the pass device
+
+* supply, reference and load
+Vin vin 0 {vdd}
+Vref vref 0 0.5
+Iload vout 0 {iload}
+Cload vout 0 100p
+
+Xibias vin ibias ibias_source
+
+Xdut vin 0 vref ibias vout vout ldo
+
+.control
+op
+let vout_v = v(vout)
+let n2_v = v(xdut.xmacro.n2)
+let gmp_s = @m.xdut.xmacro.xmpo.msky130_fd_pr__pfet_01v8[gm]
+let gds_s = @m.xdut.xmacro.xmpo.msky130_fd_pr__pfet_01v8[gds]
+let cgg_f = @m.xdut.xmacro.xmpo.msky130_fd_pr__pfet_01v8[cgg]
+let ipass_a = v(xdut.xmacro.ipass)
+let kb = v(xdut.xmacro.kb)
+let nut_v = v(xdut.xmacro.nut)
+let ib1_a = v(xdut.xmacro.ib1)
+let ipf_a = v(xdut.xmacro.ipf)
+echo "vout_v = $&vout_v"
+echo "n2_v = $&n2_v"
+echo "gmp_s = $&gmp_s"
+echo "gds_s = $&gds_s"
+echo "cgg_f = $&cgg_f"
+echo "ipass_a = $&ipass_a"
+echo "kb = $&kb"
+echo "nut_v = $&nut_v"
+echo "ib1_a = $&ib1_a"
+echo "ipf_a = $&ipf_a"
+.endc
+.end

@@ -14,11 +14,17 @@ the benches on the extracted netlist at every corner of the specification. Only 
 last line of `SIGNOFF PASS` is signed off. `signoff/pending` lists what is not met
 or not built yet.
 
+The LDO's loop is settled first on a macromodel (`xschem/study/`), with the
+benches that the LDO itself will use (`benches/ldo/`). `make loopstudy`
+runs that study and writes `doc/ldo_loop_study.md`, and `doc/ldo.md` is the
+LDO's design description.
+
 ## Tools
 
 Magic, Netgen, KLayout and ngspice with the sky130A kit under `$PDK_ROOT`,
 tclsh with tcltest, GNU make, and `signoff`. `.ci/run` installs the Debian
 packages of any that are missing; `signoff` and the kit come with the machine.
+The loop study also needs gnuplot for its plots (Debian's `gnuplot-nox`).
 
 ## Commands
 
@@ -26,6 +32,9 @@ On a fresh machine, from the repository root:
 
     make prims    # the main job: draw every primitive sweep case and sign them off
     make test     # unit tests, the sweep and its sign-off; this is what CI runs
+
+`make loopstudy` regenerates the loop study report and its plots; it runs
+outside CI, in about a minute on 8 cores.
 
 `bash .ci/run` does what CI does: it checks the tools, runs `make test` with an
 empty HOME and prints `signoff/pending`.
