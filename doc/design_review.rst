@@ -1,13 +1,15 @@
 Design review
 =============
 
-The LDO turns VIN between 1.6 V and 1.95 V into 1.2 V for a load of 0 to 5 mA with 100 pF on chip,
-using the enhanced active feedback compensation of "Enhanced active feedback technique with dynamic
-compensation for low-dropout voltage regulator" (sections 3.1 and 3.2). The current-mode bandgap
-that feeds it follows. The plan for both was put through two rounds of review before any of it was
+The LDO turns VIN between 1.6 V and 1.95 V into 1.2 V for a load of 0 to 5 mA with 100 pF on chip.
+The plan took its compensation from "Enhanced active feedback technique with dynamic compensation
+for low-dropout voltage regulator" (sections 3.1 and 3.2), and the loop study has since chosen a
+compensation that follows the load instead (``doc/ldo.md``). The current-mode bandgap that feeds
+it follows. The plan for both was put through two rounds of review before any of it was
 built. This page records each finding, what we changed or decided, and which part will show that it
-holds. Nothing of the LDO or the bandgap exists yet, so most findings are carried as rules for parts
-that still have an ``unbuilt:`` row in ``signoff/pending``.
+holds. The LDO's loop has been settled on a macromodel (``make loopstudy``), but no circuit or layout
+of the LDO or the bandgap exists yet, so most findings are carried as rules for parts that still
+have an ``unbuilt:`` row in ``signoff/pending``.
 
 First review
 ------------
@@ -37,9 +39,12 @@ device at L 0.18 um, 100 pF and a 480 kohm divider. The specification was not ea
        that tracks the output pole, and VOUT as the dominant pole at light load (the case that
        section 3.3 of the paper treats). A macromodel study over 0, 10 uA, 100 uA, 1 mA and 5 mA
        chooses before any device is sized, and the hand analysis adds Cop, Rop and Cgg.
-     - Still open. The loop study (``unbuilt:ldo:loop_study``) makes the choice. The ``pm`` and
-       ``psrr_10k`` rows at iload 0 and 5 mA and all nine corners judge it once the loop and PSRR
-       benches exist.
+     - Settled on the macromodel, still open at transistor level. ``make loopstudy`` (report in
+       ``doc/ldo_loop_study.md``) ran three strategies at all nine corners and five loads. The
+       paper's fixed compensation missed 45 degrees at ff_cold (44.3), its load-adaptive version
+       held 45.4, and the chosen strategy, with VOUT dominant at light load and a zero that
+       follows the output pole, held 53.0 degrees and -43.3 dB at 10 kHz. ``doc/ldo.md`` gives the
+       choice. The ``pm`` and ``psrr_10k`` rows judge the transistor-level LDO once it exists.
    * - R2
      - A class-A second stage cannot pull the pass gate down in time on a 0 to 5 mA step with a
        200 ns edge. The gate must fall 0.39 V at tt and 0.66 V at ff_hot and fs_hot within about
@@ -48,9 +53,10 @@ device at L 0.18 um, 100 pF and a 480 kohm divider. The specification was not ea
      - misses a row
      - A transient path from VOUT to the pass gate bypasses n1 in both directions. It idles at
        1 uA or less and gives at least 40 uA for 50 ns at ff_hot and fs_hot. Cm stays near 1 pF.
-     - Still open. The ``undershoot`` and ``overshoot`` rows from zero load at ff_hot and fs_hot
-       judge it once the schematic and the load-step bench exist. The ideal-driver deck stays as
-       the hand check of both figures.
+     - Settled on the macromodel, still open at transistor level. The loop study's transient path
+       senses VOUT proportionally and by its rate of change, idles at 2 nA a side and gives up to
+       40 uA into n2 and n1. With it the ``load_step`` bench gave at most 92 mV of undershoot and
+       97 mV of overshoot at the nine corners. The same bench judges the transistor-level LDO.
    * - R3
      - Read literally, the local loop through Ck is positive feedback. With an inverting MK1 after
        the common-source second stage, the path from n1 to nk does not invert, and a linear model
@@ -59,9 +65,12 @@ device at L 0.18 um, 100 pF and a 480 kohm divider. The specification was not ea
      - blocks sign-off
      - The path from n1 to nk inverts overall. The hand analysis runs ``pz`` on the loop opened at
        VSENSE and fails on any pole in the right half-plane.
-     - Still open. The hand analysis (``unbuilt:ldo:hand_analysis``) carries the ``pz`` check and
-       a test case with a deliberately positive loop. Case 3 below extends it to every corner and
-       load.
+     - The chosen compensation has no Ck loop. The loop study runs ``pz`` on the loop opened at
+       VSENSE at every corner and load, and ``tests/cases/loopmeas.test`` has the case with a
+       deliberately positive loop. ngspice's pole search is unreliable on this loop, so the study
+       accepts a search only when it finds the network's usual number of poles, and six points of
+       the two EAF strategies stayed undecided. The transistor-level check is still open in the
+       hand analysis (``unbuilt:ldo:hand_analysis``).
    * - R4
      - An MK1 driven from n2 leaves saturation. n2 moves from 0.20 V at the dropout point (sf,
        -40 C) through 0.76 V (5 mA, tt) and 1.30 V (zero load, tt) to 1.79 V (zero load, fs,
@@ -70,8 +79,9 @@ device at L 0.18 um, 100 pF and a 480 kohm divider. The specification was not ea
      - blocks sign-off
      - MK1 senses a node whose DC level does not follow the load, or it is AC-coupled with a bias
        of its own. Its gain stays above 10 everywhere.
-     - Still open. The hand analysis prints n2, nk and the region of every EAF device at every
-       corner and fails on any device out of saturation.
+     - The chosen compensation has no MK1 and nothing senses the DC level of n2. In the study's
+       EAF strategies MK1 is a PMOS with its source at VIN, AC-coupled from n2. The hand analysis
+       still prints n2 and the region of every device of the transistor-level loop.
    * - R5
      - One deck cannot serve both ``signoff`` and CACE. ``signoff`` supplies the models,
        temperature and parameters, but CACE replaces only its own tokens. A deck with defaults

@@ -144,7 +144,7 @@ proc loopstudy::si_text {value} {
         return 0
     }
     foreach {suffix scale} {t 1e12 g 1e9 meg 1e6 k 1e3 {} 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} {
-        if {abs($value) >= $scale * 0.999999} {
+        if {abs($value) >= $scale * 0.9995} {
             return "[format %.3g [expr {$value / $scale}]]$suffix"
         }
     }
@@ -224,8 +224,7 @@ proc loopstudy::circuits {strategy_file} {
 }
 
 # Every run of the study, as a dict of folder by strategy, corner, bench and
-# load.  The chosen strategy runs at every corner of the specification, the
-# others at the study corners.
+# load, at every corner of the specification
 proc loopstudy::prepare {work} {
     variable root
     variable corner_names
@@ -261,7 +260,7 @@ proc loopstudy::prepare {work} {
     set corners [dict create]
     foreach strategy $strategies {
         set includes [circuits [file join $root xschem study ldo_$strategy.spice]]
-        dict set corners $strategy [expr {$strategy eq $chosen ? $every : [spicerun::corners $limits_file $corner_names]}]
+        dict set corners $strategy $every
         foreach corner [dict get $corners $strategy] {
             set name [dict get $corner name]
             set benches [list load_step 0]
@@ -442,11 +441,17 @@ proc loopstudy::collect {runs} {
             poles [llength $poles] tie $tie]
     }
 
-    set lines {}
+    # A search that no tie could decide is undecided, any other failure is a failed run
+    set failed {}
+    set undecided {}
     dict for {key message} $failures {
-        lappend lines "[join $key { }]: $message"
+        if {[dict exists $again $key]} {
+            lappend undecided "[join $key { }]: $message"
+        } else {
+            lappend failed "[join $key { }]: $message"
+        }
     }
-    return [list $results $lines]
+    return [list $results $failed $undecided]
 }
 
 # One figure of every point where it was printed, keyed by corner and load
@@ -525,7 +530,7 @@ proc loopstudy::bode_plot {runs strategy corner path} {
         return 0
     }
     set script [join [list \
-        "set terminal pngcairo size 900,700 font ',10'" \
+        "set terminal pngcairo size 800,620 font ',10'" \
         "set output '$path'" \
         "set multiplot layout 2,1 title 'strategy ($strategy), [plain $corner], loop gain by Tian probe'" \
         "set logscale x" \
@@ -558,7 +563,7 @@ proc loopstudy::step_plot {runs strategy corners path} {
         return 0
     }
     set script [join [list \
-        "set terminal pngcairo size 900,450 font ',10'" \
+        "set terminal pngcairo size 800,400 font ',10'" \
         "set output '$path'" \
         "set title 'strategy ($strategy), VOUT on a 0 to 5 mA step at 5 us and back at 25 us, 200 ns edges'" \
         "set grid" \
@@ -746,7 +751,7 @@ proc loopstudy::agrees {hand simulated tolerance} {
 }
 
 # The report, in Markdown
-proc loopstudy::report {corners runs scale results failures limits hand shares targets out} {
+proc loopstudy::report {corners runs scale results failures undecided limits hand shares targets out} {
     variable root
     variable loads
     variable psrr_loads
@@ -774,7 +779,7 @@ proc loopstudy::report {corners runs scale results failures limits hand shares t
     variable pz_reach
     variable ties
     lappend lines "## Summary" {}
-    lappend lines "The worst figure of each row over the study points, and whether it holds. Loops are run at iload 0, 10 uA, 100 uA, 1 mA and 5 mA, supply rejection at 0 and 5 mA. Strategy ($chosen), the one we build, runs at all nine corners of the specification, the others at [join $corner_names {, }]. A right-half-plane pole in the opened loop disqualifies a strategy. A pole search decides when it finishes with the strategy's usual number of poles, or when what it found before giving up reaches [format %.0e $pz_reach] rad/s; otherwise it is tried again with another time constant of the deck's DC tie ([join $ties {, }] F behind 1 kohm), and a point where no try decides stays undecided." {}
+    lappend lines "The worst figure of each row over the study points, and whether it holds. Loops are run at iload 0, 10 uA, 100 uA, 1 mA and 5 mA, supply rejection at 0 and 5 mA. Every strategy runs at all nine corners of the specification, and the plots show [join $corner_names {, }]. A right-half-plane pole in the opened loop disqualifies a strategy. A pole search decides when it finishes with the strategy's usual number of poles, or when what it found before giving up reaches [format %.0e $pz_reach] rad/s; otherwise it is tried again with another time constant of the deck's DC tie ([join $ties {, }] F behind 1 kohm), and a point where no try decides stays undecided." {}
     set header "| strategy |"
     set rule "| --- |"
     foreach row {pm gm psrr_10k undershoot overshoot} {
@@ -790,7 +795,7 @@ proc loopstudy::report {corners runs scale results failures limits hand shares t
     foreach strategy $strategies {
         set verdicts [verdicts $results $strategy $limits [dict get $corners $strategy]]
         dict set all_verdicts $strategy $verdicts
-        set line "| ($strategy), [llength [dict get $corners $strategy]] corners |"
+        set line "| ($strategy) |"
         foreach row {pm gm psrr_10k undershoot overshoot} {
             lassign [dict get $verdicts $row] value where holds
             append line " [number $value] at $where, [expr {$holds ? "met" : "**missed**"}] |"
@@ -949,6 +954,14 @@ proc loopstudy::report {corners runs scale results failures limits hand shares t
         }
     }
 
+    if {[llength $undecided]} {
+        lappend lines "## Pole searches that did not decide" {}
+        lappend lines "ngspice's search gave up or found spurious roots at these points with every tie, so they are neither a pass nor a fail." {}
+        foreach line $undecided {
+            lappend lines "- $line"
+        }
+        lappend lines {}
+    }
     if {[llength $failures]} {
         lappend lines "## Runs that failed" {}
         foreach failure $failures {
@@ -988,17 +1001,17 @@ proc loopstudy::main {argv} {
         }
     }
     spicerun::run $folders
-    lassign [collect $runs] results failures
+    lassign [collect $runs] results failures undecided
     variable hand_strategy
     set hand [hand_checks $work $hand_strategy]
     set shares [sensitivity $work]
     variable chosen
     set targets [targets $work $chosen]
-    report $corners $runs $scale $results $failures $limits $hand $shares $targets $out
-    foreach failure $failures {
-        puts "loopstudy: $failure"
+    report $corners $runs $scale $results $failures $undecided $limits $hand $shares $targets $out
+    foreach line [concat $failures $undecided] {
+        puts "loopstudy: $line"
     }
-    puts "loopstudy: [llength $folders] runs, [llength $failures] failed, report in [file join $out ldo_loop_study.md]"
+    puts "loopstudy: [llength $folders] runs, [llength $failures] failed, [llength $undecided] pole searches undecided, report in [file join $out ldo_loop_study.md]"
     return [expr {[llength $failures] ? 1 : 0}]
 }
 

@@ -1,0 +1,7 @@
+* Strategy (b): the same EAF compensation with the first stage and the EAF branch biased from a replica of the pass device
+.subckt ldo vin vss vref ibias vout vsense
+Xmacro vin vss vref ibias vout vsense ldo_macro
++ i1=0.4u va1=65 c1=50f i2=1u va2=0.6 c2=20f kn2=1 k2=4 cm=0.625p if=0.15u cf=1p
++ ik1=0.1u ik2=0.5u vak=5 cok=20f ck=6.25p rk=160k ct1=1p rt1=1meg nt=0 na=10k nak=10k
++ itr=2n atr=4 ftr=100meg itrmax=40u trn1=0.2 ctd=1p rtd=30k
+.ends

@@ -34,7 +34,7 @@ On a fresh machine, from the repository root:
     make test     # unit tests, the sweep and its sign-off; this is what CI runs
 
 `make loopstudy` regenerates the loop study report and its plots; it runs
-outside CI, in about a minute on 8 cores.
+outside CI, in about two minutes on 8 cores.
 
 `bash .ci/run` does what CI does: it checks the tools, runs `make test` with an
 empty HOME and prints `signoff/pending`.
