@@ -120,8 +120,8 @@ proc mat::check_value {cmd opt kind value} {
 
 # A number with an optional SPICE scale suffix, or {} when it is not one
 proc mat::si_value {text} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
-    if {![regexp -nocase {^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumk])?$} $text -> mant suffix]} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkgt])?$} $text -> mant suffix]} {
         return {}
     }
     set suffix [string tolower $suffix]

@@ -6,6 +6,8 @@
 
 set loopstudy_home [file dirname [file dirname [file normalize [info script]]]]
 source [file join $loopstudy_home tools spicerun.tcl]
+lappend auto_path [file join $loopstudy_home mat]
+package require mat
 
 namespace eval loopstudy {
     variable root $::loopstudy_home
@@ -125,19 +127,6 @@ proc loopstudy::meets {limit value} {
     return 1
 }
 
-# A SPICE number with its scale suffix, or an empty string
-proc loopstudy::si {text} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
-    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkgt])?$} $text -> mantissa suffix]} {
-        return {}
-    }
-    set suffix [string tolower $suffix]
-    if {$suffix eq {}} {
-        return [expr {double($mantissa)}]
-    }
-    return [expr {$mantissa * [dict get $scale $suffix]}]
-}
-
 # A number written back with its scale suffix, such as 400n for 4e-7
 proc loopstudy::si_text {value} {
     if {$value == 0} {
@@ -164,7 +153,7 @@ proc loopstudy::parameters {macro strategy} {
             if {!$inside} continue
             if {![string match +* $line]} break
             foreach {all name value} [regexp -all -inline {(\w+)=(\S+)} $line] {
-                set number [si $value]
+                set number [mat::si_value $value]
                 if {$number eq {}} {
                     error "loopstudy: $path sets $name to '$value'"
                 }

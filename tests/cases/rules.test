@@ -55,6 +55,10 @@ test rules-si {SPICE scale suffixes} -body {
     list [mat::si_value 5m] [mat::si_value 500u] [mat::si_value 2e-3] [mat::si_value 5x]
 } -result {0.005 0.0005 0.002 {}}
 
+test rules-si-large {giga and tera suffixes and a sign} -body {
+    list [mat::si_value 1g] [mat::si_value 2T] [mat::si_value -30k] [mat::si_value 1meg] [mat::si_value 1gg]
+} -result {1000000000.0 2000000000000.0 -30000.0 1000000.0 {}}
+
 proc mag_file {name header} {
     set path [file join [mat::outdir mag_read] $name.mag]
     set f [open $path w]
