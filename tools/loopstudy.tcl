@@ -201,6 +201,12 @@ proc loopstudy::number {value {digits 1}} {
     return [format "%.${digits}f" $value]
 }
 
+# The typical corner of the specification
+proc loopstudy::typical {} {
+    variable root
+    return [lindex [spicerun::corners [file join $root signoff ldo.limits.toml] tt] 0]
+}
+
 # The bench's IBIAS source, and the macromodel under a strategy's parameters
 proc loopstudy::source_file {} {
     variable root
@@ -576,7 +582,7 @@ proc loopstudy::heading {strategy} {
 # against equation (10) of the reference paper
 proc loopstudy::hand_checks {work strategy} {
     variable root
-    set corner [lindex [spicerun::corners [file join $root signoff ldo.limits.toml] tt] 0]
+    set corner [typical]
     set study [file join $root xschem study]
     set strategy_file [file join $study ldo_$strategy.spice]
     set includes [circuits $strategy_file]
@@ -656,7 +662,7 @@ proc loopstudy::sensitivity {work} {
     variable root
     variable chosen
     variable psrr_loads
-    set corner [lindex [spicerun::corners [file join $root signoff ldo.limits.toml] tt] 0]
+    set corner [typical]
     set study [file join $root xschem study]
     set folders [dict create]
     foreach share {1 0.95 0.9 0.5 0} {
@@ -686,7 +692,7 @@ proc loopstudy::sensitivity {work} {
 # Small-signal targets of every stage of a strategy at tt, zero load and 5 mA
 proc loopstudy::targets {work strategy} {
     variable root
-    set corner [lindex [spicerun::corners [file join $root signoff ldo.limits.toml] tt] 0]
+    set corner [typical]
     set study [file join $root xschem study]
     set strategy_file [file join $study ldo_$strategy.spice]
     set p [parameters [file join $study macro.spice] $strategy_file]
