@@ -1,8 +1,8 @@
 # Macromodel study of the LDO loop over the load range.  Every strategy in
 # xschem/study runs the loop, psrr and load_step benches and the pole-zero
-# deck of the loop opened at VSENSE at the study corners and loads.  The
-# figures are judged against the specification's own limits, and the report
-# with its tables and Bode plots is written to doc/.
+# deck of the loop opened at VSENSE at every corner of the specification and
+# five loads.  The figures are judged against the specification's own limits,
+# and the report with its tables and Bode plots is written to doc/.
 
 set loopstudy_home [file dirname [file dirname [file normalize [info script]]]]
 source [file join $loopstudy_home tools spicerun.tcl]
@@ -45,8 +45,8 @@ proc loopstudy::worst {values sense} {
     return [list $best_key $best]
 }
 
-# Poles in the right half-plane.  The opened-loop deck's own DC tie adds poles
-# below 1 rad/s, which are left out.
+# Poles in the right half-plane.  Poles under 1 rad/s belong to the slow
+# nodes that hold DC levels in the macromodel and the deck, and are left out.
 proc loopstudy::rhp {poles} {
     set count 0
     foreach pole $poles {
@@ -464,7 +464,7 @@ proc loopstudy::gather {results strategy bench figure} {
 }
 
 # Worst figure of each row, with the point where it falls and whether the
-# row holds; a row with a point that printed nothing does not hold
+# row holds. A row with a point that printed nothing does not hold.
 proc loopstudy::verdicts {results strategy limits corners} {
     variable loads
     variable psrr_loads
