@@ -183,7 +183,7 @@ proc spicerun::run {folders {jobs 0}} {
     }
     write_text $list "[join $normalized \n]\n"
     exec env OMP_NUM_THREADS=1 xargs -P $jobs -I@ sh -c \
-        {cd "@" && ngspice -b run.sp > run.log 2>&1; echo $? > status} < $list
+        {cd "@" 2>/dev/null || exit 0; ngspice -b run.sp > run.log 2>&1; echo $? > status} < $list
     file delete $list
 }
 

@@ -426,3 +426,12 @@ test loopmeas-usual-count-none {no decided search fails} -body {
     loopstudy_present
     loopstudy::usual_count {}
 } -returnCodes error -match glob -result {*no pole search decided*}
+
+test loopmeas-run-vanished {a run folder that is gone leaves no status behind and fails} -body {
+    set folder [file join [mat::outdir loopmeas_faults] vanished]
+    file delete -force $folder
+    set here [pwd]
+    file delete -force [file join $here status]
+    spicerun::run [list $folder]
+    list [file exists [file join $here status]] [catch {spicerun::figures $folder} message] $message
+} -match glob -result {0 1 *holds no finished run*}
