@@ -207,6 +207,14 @@ proc loopstudy::typical {} {
     return [lindex [spicerun::corners [file join $root signoff ldo.limits.toml] tt] 0]
 }
 
+# A run folder at tt for one deck and load, with a strategy's circuits
+proc loopstudy::at_typical {folder strategy_file deck load} {
+    variable ties
+    return [spicerun::prepare $folder \
+        [spicerun::header [typical] [list iload $load rscale 1 tie [lindex $ties 0]]] \
+        [circuits $strategy_file] $deck]
+}
+
 # The bench's IBIAS source, and the macromodel under a strategy's parameters
 proc loopstudy::source_file {} {
     variable root
@@ -226,7 +234,6 @@ proc loopstudy::prepare {work} {
     variable loads
     variable psrr_loads
     variable strategies
-    variable chosen
     variable ties
     set limits_file [file join $root signoff ldo.limits.toml]
     set names {}
@@ -252,11 +259,9 @@ proc loopstudy::prepare {work} {
     }
 
     set runs [dict create]
-    set corners [dict create]
     foreach strategy $strategies {
         set includes [circuits [file join $root xschem study ldo_$strategy.spice]]
-        dict set corners $strategy $every
-        foreach corner [dict get $corners $strategy] {
+        foreach corner $every {
             set name [dict get $corner name]
             set benches [list load_step 0]
             foreach load $loads {
@@ -275,8 +280,7 @@ proc loopstudy::prepare {work} {
             }
         }
     }
-    dict set corners every $every
-    return [list $corners $runs $scale]
+    return [list $every $runs $scale]
 }
 
 # The poles of a search that decided.  One that gave up fails with the error
@@ -284,10 +288,13 @@ proc loopstudy::prepare {work} {
 proc loopstudy::search {folder} {
     variable pz_reach
     set gave_up [spicerun::search_gave_up $folder]
-    if {[catch {spicerun::poles $folder} poles] && !$gave_up} {
-        error $poles
+    if {[catch {spicerun::poles $folder} poles]} {
+        if {!$gave_up} {
+            error $poles
+        }
+        set poles {}
     }
-    if {$gave_up && ([catch {spicerun::poles $folder} poles] || ![pz_decided $poles 1])} {
+    if {![pz_decided $poles $gave_up]} {
         return -code error -errorcode GAVE_UP "the pole search gave up below [format %.3g $pz_reach] rad/s"
     }
     return $poles
@@ -582,16 +589,12 @@ proc loopstudy::heading {strategy} {
 # against equation (10) of the reference paper
 proc loopstudy::hand_checks {work strategy} {
     variable root
-    set corner [typical]
     set study [file join $root xschem study]
     set strategy_file [file join $study ldo_$strategy.spice]
-    set includes [circuits $strategy_file]
     set folders [dict create]
-    variable ties
     foreach {name deck load} [list op0 [file join $study op.sp] 0 op5 [file join $study op.sp] 5m \
         pz0 [file join $study pz.sp] 0 loop5 [file join $root benches ldo loop.sp] 5m] {
-        dict set folders $name [spicerun::prepare [file join $work hand $strategy $name] \
-            [spicerun::header $corner [list iload $load rscale 1 tie [lindex $ties 0]]] $includes $deck]
+        dict set folders $name [at_typical [file join $work hand $strategy $name] $strategy_file $deck $load]
     }
     spicerun::run [dict values $folders]
     set op0 [spicerun::figures [dict get $folders op0]]
@@ -628,7 +631,7 @@ proc loopstudy::hand_checks {work strategy} {
     # Crossover at 5 mA by equation (10)
     set kb [dict get $op5 kb]
     set nut [dict get $op5 nut_v]
-    set gm1 [expr {[dict get $p i1] * $kb / (2 * $nut)}]
+    set gm1 [expr {[dict get $op5 ib1_a] / (2 * $nut)}]
     set gmk1 [expr {[dict get $p ik1] * $kb / $nut}]
     set rok [expr {1.0 / ([dict get $p ik2] * $kb / $nut + [dict get $p ik2] / [dict get $p vak])}]
     set rop [expr {1.0 / ([dict get $op5 gds_s] + 1.0 / 480e3)}]
@@ -662,7 +665,6 @@ proc loopstudy::sensitivity {work} {
     variable root
     variable chosen
     variable psrr_loads
-    set corner [typical]
     set study [file join $root xschem study]
     set folders [dict create]
     foreach share {1 0.95 0.9 0.5 0} {
@@ -670,9 +672,8 @@ proc loopstudy::sensitivity {work} {
         file mkdir $folder
         set copy [variant [file join $study ldo_$chosen.spice] kn2 $share [file join $folder ldo.spice]]
         foreach load $psrr_loads {
-            dict set folders $share $load [spicerun::prepare [file join $folder psrr-$load] \
-                [spicerun::header $corner [list iload $load rscale 1]] \
-                [circuits $copy] [file join $root benches ldo psrr.sp]]
+            dict set folders $share $load [at_typical [file join $folder psrr-$load] $copy \
+                [file join $root benches ldo psrr.sp] $load]
         }
     }
     set all {}
@@ -692,15 +693,13 @@ proc loopstudy::sensitivity {work} {
 # Small-signal targets of every stage of a strategy at tt, zero load and 5 mA
 proc loopstudy::targets {work strategy} {
     variable root
-    set corner [typical]
     set study [file join $root xschem study]
     set strategy_file [file join $study ldo_$strategy.spice]
     set p [parameters [file join $study macro.spice] $strategy_file]
     set folders {}
     foreach load {0 5m} {
-        lappend folders [spicerun::prepare [file join $work targets $strategy op-$load] \
-            [spicerun::header $corner [list iload $load rscale 1]] \
-            [circuits $strategy_file] [file join $study op.sp]]
+        lappend folders [at_typical [file join $work targets $strategy op-$load] $strategy_file \
+            [file join $study op.sp] $load]
     }
     spicerun::run $folders
     set rows {}
@@ -762,7 +761,7 @@ proc loopstudy::report {corners runs scale results failures undecided limits han
     lappend lines "## Corners" {}
     lappend lines "| corner | process | VIN (V) | temperature (C) | IBIAS (uA) | divider and Rk scale |"
     lappend lines "| --- | --- | --- | --- | --- | --- |"
-    foreach corner [dict get $corners every] {
+    foreach corner $corners {
         set name [dict get $corner name]
         set s [dict get $scale $name]
         lappend lines "| $name | [dict get $corner process] | [dict get $corner vdd] | [dict get $corner temp] | [format %.3f [expr {1.0 / $s}]] | [format %.3f $s] |"
@@ -788,7 +787,7 @@ proc loopstudy::report {corners runs scale results failures undecided limits han
     lappend lines $header $rule
     set all_verdicts [dict create]
     foreach strategy $strategies {
-        set verdicts [verdicts $results $strategy $limits [dict get $corners $strategy]]
+        set verdicts [verdicts $results $strategy $limits $corners]
         dict set all_verdicts $strategy $verdicts
         set line "| ($strategy) |"
         foreach row {pm gm psrr_10k undershoot overshoot} {
@@ -863,9 +862,8 @@ proc loopstudy::report {corners runs scale results failures undecided limits han
     foreach strategy $strategies {
         set strategy_file [file join $root xschem study ldo_$strategy.spice]
         set verdicts [dict get $all_verdicts $strategy]
-        set own [dict get $corners $strategy]
         set shown {}
-        foreach corner $own {
+        foreach corner $corners {
             if {[dict get $corner name] in $corner_names} {
                 lappend shown $corner
             }
@@ -894,7 +892,7 @@ proc loopstudy::report {corners runs scale results failures undecided limits han
 
         lappend lines "| corner | load | pm (deg) | gm (dB) | ugf (MHz) | RHP poles | least damping |"
         lappend lines "| --- | --- | --- | --- | --- | --- | --- |"
-        foreach corner $own {
+        foreach corner $corners {
             set name [dict get $corner name]
             foreach load $loads {
                 set loop [dict get $results $strategy $name loop $load]
@@ -912,7 +910,7 @@ proc loopstudy::report {corners runs scale results failures undecided limits han
 
         lappend lines "| corner | psrr at 10 kHz, 0 load (dB) | psrr at 10 kHz, 5 mA (dB) | psrr at 1 MHz, 0 load (dB) | psrr at 1 MHz, 5 mA (dB) | undershoot (mV) | overshoot (mV) |"
         lappend lines "| --- | --- | --- | --- | --- | --- | --- |"
-        foreach corner $own {
+        foreach corner $corners {
             set name [dict get $corner name]
             set cells {}
             foreach figure {psrr_10k_db psrr_1m_db} {
