@@ -11,7 +11,7 @@ package require mat
 
 namespace eval loopstudy {
     variable root $::loopstudy_home
-    variable corner_names {tt sf_cold fs_hot}
+    variable plotted_corners {tt sf_cold fs_hot}
     variable loads {0 10u 100u 1m 5m}
     variable psrr_loads {0 5m}
     variable strategies {a b c}
@@ -230,7 +230,6 @@ proc loopstudy::circuits {strategy_file} {
 # load, at every corner of the specification
 proc loopstudy::prepare {work} {
     variable root
-    variable corner_names
     variable loads
     variable psrr_loads
     variable strategies
@@ -378,7 +377,7 @@ proc loopstudy::collect {runs} {
                                 dict set again $key $folder
                             }
                         } else {
-                            dict set searches $key [list $folder $poles 1m]
+                            dict set searches $key [list $folder $poles [lindex $ties 0]]
                         }
                     } elseif {[catch {spicerun::figures $folder} figures]} {
                         dict set failures $key $figures
@@ -422,13 +421,14 @@ proc loopstudy::collect {runs} {
         spicerun::run [dict values $copies]
         set again [dict create]
         dict for {key folder} $copies {
-            set expected [dict get $usual [lindex $key 0]]
+            # A strategy where no first search decided has no usual count to hold a search to
+            set expected [expr {[dict exists $usual [lindex $key 0]] ? [dict get $usual [lindex $key 0]] : {}}]
             if {[catch {search $folder} poles options]} {
                 dict set failures $key $poles
                 if {[dict get $options -errorcode] eq "GAVE_UP"} {
                     dict set again $key $folder
                 }
-            } elseif {[llength $poles] != $expected} {
+            } elseif {$expected ne {} && [llength $poles] != $expected} {
                 dict set failures $key "the pole search found [llength $poles] poles where the network has $expected"
                 dict set again $key $folder
             } else {
@@ -769,11 +769,11 @@ proc loopstudy::report {corners runs scale results failures undecided limits han
     lappend lines {}
 
     variable chosen
-    variable corner_names
+    variable plotted_corners
     variable pz_reach
     variable ties
     lappend lines "## Summary" {}
-    lappend lines "The worst figure of each row over the study points, and whether it holds. Loops are run at iload 0, 10 uA, 100 uA, 1 mA and 5 mA, supply rejection at 0 and 5 mA. Every strategy runs at all nine corners of the specification, and the plots show [join $corner_names {, }]. A right-half-plane pole in the opened loop disqualifies a strategy. A pole search decides when it finishes with the strategy's usual number of poles, or when what it found before giving up reaches [format %.0e $pz_reach] rad/s; otherwise it is tried again with another time constant of the deck's DC tie ([join $ties {, }] F behind 1 kohm), and a point where no try decides stays undecided." {}
+    lappend lines "The worst figure of each row over the study points, and whether it holds. Loops are run at iload 0, 10 uA, 100 uA, 1 mA and 5 mA, supply rejection at 0 and 5 mA. Every strategy runs at all nine corners of the specification, and the plots show [join $plotted_corners {, }]. A right-half-plane pole in the opened loop disqualifies a strategy. A pole search decides when it finishes with the strategy's usual number of poles, or when what it found before giving up reaches [format %.0e $pz_reach] rad/s; otherwise it is tried again with another time constant of the deck's DC tie ([join $ties {, }] F behind 1 kohm), and a point where no try decides stays undecided." {}
     set header "| strategy |"
     set rule "| --- |"
     foreach row {pm gm psrr_10k undershoot overshoot} {
@@ -812,17 +812,17 @@ proc loopstudy::report {corners runs scale results failures undecided limits han
     lappend lines {}
 
     variable hand_strategy
-    variable chosen
     lappend lines "## Hand checks" {}
     lappend lines "Strategy ($hand_strategy) at tt, the hand value from the operating point of the pass device and the macromodel's own transconductances." {}
-    lappend lines "| figure | hand | macromodel | ratio |"
-    lappend lines "| --- | --- | --- | --- |"
+    lappend lines "A macromodel figure more than 40 % from its hand value is a disagreement, which \`doc/ldo.md\` explains." {}
+    lappend lines "| figure | hand | macromodel | ratio | within 40 % |"
+    lappend lines "| --- | --- | --- | --- | --- |"
     foreach {label hand_key sim_key unit} {
         "VOUT pole at zero load, (gmp + gmf) Cm / ((Cm + Cgg) CL), against the nearest real pole of the opened loop" vout_pole_hand_khz vout_pole_sim_khz kHz
         "crossover at 5 mA, equation (10), against the loop bench" ugf_hand_mhz ugf_sim_mhz MHz} {
         set h [dict get $hand $hand_key]
         set m [dict get $hand $sim_key]
-        lappend lines "| $label | [format %.3g $h] $unit | [format %.3g $m] $unit | [format %.2f [expr {$m / $h}]] |"
+        lappend lines "| $label | [format %.3g $h] $unit | [format %.3g $m] $unit | [format %.2f [expr {$m / $h}]] | [expr {[agrees $h $m 0.4] ? "yes" : "**no**"}] |"
     }
     lappend lines {}
 
@@ -858,13 +858,12 @@ proc loopstudy::report {corners runs scale results failures undecided limits han
     dict for {name s} $scale {
         set factor [expr {max($factor, 1.0 / $s)}]
     }
-    variable corner_names
     foreach strategy $strategies {
         set strategy_file [file join $root xschem study ldo_$strategy.spice]
         set verdicts [dict get $all_verdicts $strategy]
         set shown {}
         foreach corner $corners {
-            if {[dict get $corner name] in $corner_names} {
+            if {[dict get $corner name] in $plotted_corners} {
                 lappend shown $corner
             }
         }
@@ -975,7 +974,6 @@ proc loopstudy::main {argv} {
             --out { set out $value }
             --work { set work $value }
             --strategies { set strategies [split $value ,] }
-            --corners { set loopstudy::corner_names [split $value ,] }
             default { error "loopstudy: unknown option $key" }
         }
     }

@@ -32,10 +32,12 @@ The worst figure of each row over the study points, and whether it holds. Loops 
 
 Strategy (a) at tt, the hand value from the operating point of the pass device and the macromodel's own transconductances.
 
-| figure | hand | macromodel | ratio |
-| --- | --- | --- | --- |
-| VOUT pole at zero load, (gmp + gmf) Cm / ((Cm + Cgg) CL), against the nearest real pole of the opened loop | 50.2 kHz | 50.3 kHz | 1.00 |
-| crossover at 5 mA, equation (10), against the loop bench | 5.82 MHz | 2.89 MHz | 0.50 |
+A macromodel figure more than 40 % from its hand value is a disagreement, which `doc/ldo.md` explains.
+
+| figure | hand | macromodel | ratio | within 40 % |
+| --- | --- | --- | --- | --- |
+| VOUT pole at zero load, (gmp + gmf) Cm / ((Cm + Cgg) CL), against the nearest real pole of the opened loop | 50.2 kHz | 50.3 kHz | 1.00 | yes |
+| crossover at 5 mA, equation (10), against the loop bench | 5.82 MHz | 2.89 MHz | 0.50 | **no** |
 
 ## Targets of strategy (c)
 
