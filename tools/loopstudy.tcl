@@ -516,6 +516,12 @@ proc loopstudy::plain {text} {
     return [string map {_ \\_} $text]
 }
 
+# A PNG of the given size drawn by gnuplot from its command lines
+proc loopstudy::gnuplot_png {path size commands} {
+    set script [list "set terminal pngcairo size $size font ',10'" "set output '$path'" {*}$commands]
+    exec gnuplot << [join $script \n]
+}
+
 # Bode plot of one strategy at one corner, every load in one picture
 proc loopstudy::bode_plot {runs strategy corner path} {
     variable loads
@@ -531,9 +537,7 @@ proc loopstudy::bode_plot {runs strategy corner path} {
     if {![llength $magnitude]} {
         return 0
     }
-    set script [join [list \
-        "set terminal pngcairo size 800,620 font ',10'" \
-        "set output '$path'" \
+    gnuplot_png $path 800,620 [list \
         "set multiplot layout 2,1 title 'strategy ($strategy), [plain $corner], loop gain by Tian probe'" \
         "set logscale x" \
         "set xrange \[1:1e10\]" \
@@ -547,8 +551,7 @@ proc loopstudy::bode_plot {runs strategy corner path} {
         "set xlabel 'frequency (Hz)'" \
         "set yrange \[-360:0\]" \
         "plot [join $phase {, }], -180 with lines lc rgb 'black' notitle" \
-        "unset multiplot"] \n]
-    exec gnuplot << $script
+        "unset multiplot"]
     return 1
 }
 
@@ -564,16 +567,13 @@ proc loopstudy::step_plot {runs strategy corners path} {
     if {![llength $curves]} {
         return 0
     }
-    set script [join [list \
-        "set terminal pngcairo size 800,400 font ',10'" \
-        "set output '$path'" \
+    gnuplot_png $path 800,400 [list \
         "set title 'strategy ($strategy), VOUT on a 0 to 5 mA step at 5 us and back at 25 us, 200 ns edges'" \
         "set grid" \
         "set xlabel 'time (us)'" \
         "set ylabel 'VOUT (V)'" \
         "set yrange \[0.9:1.5\]" \
-        "plot [join $curves {, }]"] \n]
-    exec gnuplot << $script
+        "plot [join $curves {, }]"]
     return 1
 }
 
