@@ -38,7 +38,8 @@ proc mat::outdir {kind} {
 }
 
 # Option parsing.  The spec is a list of {option kind default}, where a
-# default of "required" marks an option that must be given.
+# default of "required" marks an option that must be given.  An option of
+# kind flag takes no value and is 1 when given.
 proc mat::parse_options {cmd argv spec} {
     set opts [dict create]
     set kinds [dict create]
@@ -56,6 +57,11 @@ proc mat::parse_options {cmd argv spec} {
             error "$cmd: unknown option '$opt' (known: [join [dict keys $kinds] {, }])"
         }
         set kind [dict get $kinds $opt]
+        if {$kind eq "flag"} {
+            dict set opts $opt 1
+            incr i
+            continue
+        }
         if {$i + 1 >= [llength $argv]} {
             error "$cmd: option $opt needs a value"
         }
@@ -103,6 +109,17 @@ proc mat::check_value {cmd opt kind value} {
                 error "$cmd: $opt must be a string of device letters such as ABBA, got '$value'"
             }
             set value [string toupper $value]
+        }
+        counts {
+            if {[catch {llength $value} n] || $n == 0} {
+                error "$cmd: $opt must be a list of positive whole numbers such as {1 4}, got '$value'"
+            }
+            foreach item $value {
+                if {![string is integer -strict $item] || $item < 1} {
+                    error "$cmd: $opt must be a list of positive whole numbers such as {1 4}, got '$value'"
+                }
+            }
+            set value [lmap item $value {expr {int($item)}}]
         }
         current {
             set amps [si_value $value]
@@ -452,17 +469,100 @@ proc mat::gate_bar {geom x y side} {
     return $bar
 }
 
-# SPICE view of the devices a primitive meant to draw.  Each device is
+# Device cells left to right with equal gaps, their origins at height oy.
+# Each unit is {label geom}.  Returns {placed xl xr}, where placed holds
+# {label geom ox oy} for every unit.
+proc mat::place_row {units gap oy} {
+    set x 0
+    set placed {}
+    foreach unit $units {
+        lassign $unit label g
+        lassign [dict get $g bbox] bx1 by1 bx2 by2
+        set ox [expr {$x - $bx1}]
+        place $g $ox $oy
+        lappend placed [list $label $g $ox $oy]
+        set x [expr {$ox + $bx2 + $gap}]
+    }
+    return [list $placed 0 [expr {$x - $gap}]]
+}
+
+# Metal2 rails of the given nets from x1 to x2, stacked away from the edge
+# at y, downwards for dir -1 and upwards for dir 1.  Returns {rails far},
+# far being the outer edge of the last rail.
+proc mat::rail_stack {nets x1 x2 y dir height space} {
+    set rails [dict create]
+    foreach net $nets {
+        set y2 [expr {$y + $dir * $height}]
+        set rect [list $x1 [expr {min($y, $y2)}] $x2 [expr {max($y, $y2)}]]
+        paint m2 {*}$rect
+        dict set rails $net $rect
+        set y [expr {$y2 + $dir * $space}]
+    }
+    return [list $rails [expr {$y - $dir * $space}]]
+}
+
+# A metal1 run from a source or drain column to the middle of its rail,
+# with a via1 there
+proc mat::column_to_rail {col rail} {
+    set va [u [rules::get via1.area]]
+    lassign $col cx1 cy1 cx2 cy2
+    set cx [expr {($cx1 + $cx2) / 2}]
+    set cy [expr {([lindex $rail 1] + [lindex $rail 3]) / 2}]
+    if {$cy < $cy1} {
+        paint m1 $cx1 [expr {$cy - $va / 2}] $cx2 $cy1
+    } else {
+        paint m1 $cx1 $cy2 $cx2 [expr {$cy + $va / 2}]
+    }
+    via1 [expr {$cx - $va / 2}] [expr {$cy - $va / 2}] \
+        [expr {$cx + $va / 2}] [expr {$cy + $va / 2}]
+}
+
+# A metal1 run from the middle of a gate bar to the middle of its rail,
+# with a via1 there
+proc mat::bar_to_rail {bar rail} {
+    set va [u [rules::get via1.area]]
+    lassign $bar bx1 by1 bx2 by2
+    set cx [expr {($bx1 + $bx2) / 2}]
+    set cy [expr {([lindex $rail 1] + [lindex $rail 3]) / 2}]
+    if {$cy > $by1} {
+        paint m1 [expr {$cx - $va / 2}] $by1 [expr {$cx + $va / 2}] $cy
+    } else {
+        paint m1 [expr {$cx - $va / 2}] $cy [expr {$cx + $va / 2}] $by2
+    }
+    via1 [expr {$cx - $va / 2}] [expr {$cy - $va / 2}] \
+        [expr {$cx + $va / 2}] [expr {$cy + $va / 2}]
+}
+
+# Every terminal of a dummy device to the body tap, by one metal1 block
+# over its columns that reaches its gate bar and the tap's metal1
+proc mat::tie_dummy {geom ox oy bar tap_m1} {
+    set cols [lmap c [dict get $geom columns] {shift $c $ox $oy}]
+    lassign [bbox_of $cols] cx1 cy1 cx2 cy2
+    set y1 [expr {min($cy1, [lindex $bar 1], [lindex $tap_m1 1])}]
+    set y2 [expr {max($cy2, [lindex $bar 3], [lindex $tap_m1 3])}]
+    paint m1 $cx1 $y1 $cx2 $y2
+}
+
+# SPICE view of the MOS devices a primitive meant to draw.  Each device is
 # {name drain gate source body model w l m}.
 proc mat::write_spice {cell ports devices {comment {}}} {
+    set lines {}
+    foreach d $devices {
+        lassign $d name dn gn sn bn model w l m
+        lappend lines [format "X%s %s %s %s %s sky130_fd_pr__%s w=%s l=%s m=%d" \
+            $name $dn $gn $sn $bn $model [fmt $w] [fmt $l] $m]
+    }
+    return [write_subckt $cell $ports $lines $comment]
+}
+
+# SPICE view from instance lines that a primitive formats itself
+proc mat::write_subckt {cell ports lines {comment {}}} {
     set path [file join [outdir spice] $cell.spice]
     set f [open $path w]
     puts $f "* $cell, written by the mat package$comment"
     puts $f ".subckt $cell [join $ports { }]"
-    foreach d $devices {
-        lassign $d name dn gn sn bn model w l m
-        puts $f [format "X%s %s %s %s %s sky130_fd_pr__%s w=%s l=%s m=%d" \
-            $name $dn $gn $sn $bn $model [fmt $w] [fmt $l] $m]
+    foreach line $lines {
+        puts $f $line
     }
     puts $f ".ends"
     close $f
@@ -487,6 +587,35 @@ proc mat::centroid {points} {
     return [list [expr {$sx / $n * $rules::grid}] [expr {$sy / $n * $rules::grid}]]
 }
 
+# Why the devices of a result that asked for a common centroid do not share
+# one, within one grid step, or {} when they do or none was asked for
+proc mat::centroid_mismatch {result} {
+    if {![dict exists $result common_centroid]} {
+        return "the result does not say whether a common centroid was asked for"
+    }
+    if {![dict get $result common_centroid]} {
+        return {}
+    }
+    if {![dict exists $result centroids] || [dict size [dict get $result centroids]] < 2} {
+        return "a common centroid was asked for, but the result gives fewer than two device centroids"
+    }
+    set points [dict values [dict get $result centroids]]
+    foreach p $points {
+        if {[llength $p] != 2 || ![string is double -strict [lindex $p 0]]
+                || ![string is double -strict [lindex $p 1]]} {
+            return "a device centroid is not a point: [dict get $result centroids]"
+        }
+    }
+    lassign [lindex $points 0] x0 y0
+    foreach p [lrange $points 1 end] {
+        lassign $p x y
+        if {abs($x - $x0) > $rules::grid + 1e-9 || abs($y - $y0) > $rules::grid + 1e-9} {
+            return "centroids differ: [dict get $result centroids]"
+        }
+    }
+    return {}
+}
+
 proc mat::rect_center {rect} {
     lassign $rect x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
@@ -494,3 +623,4 @@ proc mat::rect_center {rect} {
 
 source [file join $mat::home pair.tcl]
 source [file join $mat::home passarray.tcl]
+source [file join $mat::home mirror.tcl]

@@ -90,35 +90,19 @@ proc mat::pair::draw {name dev w l nf pattern dummies per} {
     }
 
     # Units left to right with equal gaps
-    set gap [mat::u $group_gap]
-    set x 0
-    set placed {}
-    foreach unit $units {
-        lassign $unit letter k
-        set g [dict get $cells $k]
-        lassign [dict get $g bbox] bx1 by1 bx2 by2
-        set ox [expr {$x - $bx1}]
-        mat::place $g $ox 0
-        lappend placed [list $letter $g $ox]
-        set x [expr {$ox + $bx2 + $gap}]
-    }
-    set xl 0
-    set xr [expr {$x - $gap}]
+    set row [lmap unit $units {
+        list [lindex $unit 0] [dict get $cells [lindex $unit 1]]
+    }]
+    lassign [mat::place_row $row [mat::u $group_gap] 0] placed xl xr
 
-    # Rails below the devices, top to bottom
+    # Rails below the devices, top to bottom, and the tap below them
     set g0 [lindex [lindex $placed 0] 1]
     lassign [dict get $g0 diff] dy1 dy2
     set rh [mat::u $rail_height]
-    set rp [expr {$rh + [mat::u $rail_space]}]
-    set rails [dict create]
-    set top [expr {$dy1 - [mat::u $rail_clear]}]
-    foreach net {DA DB SA SB} {
-        set rect [list $xl [expr {$top - $rh}] $xr $top]
-        mat::paint m2 {*}$rect
-        dict set rails $net $rect
-        set top [expr {$top - $rp}]
-    }
-    set tap_top [expr {$top + $rp - $rh - [mat::u $rail_clear]}]
+    set rs [mat::u $rail_space]
+    lassign [mat::rail_stack {DA DB SA SB} $xl $xr [expr {$dy1 - [mat::u $rail_clear]}] \
+        -1 $rh $rs] rails rails_bottom
+    set tap_top [expr {$rails_bottom - [mat::u $rail_clear]}]
     set tap [list $xl [expr {$tap_top - [mat::u $tap_height]}] $xr $tap_top]
     set tap_m1 [mat::tap_strip $pol {*}$tap]
 
@@ -131,53 +115,27 @@ proc mat::pair::draw {name dev w l nf pattern dummies per} {
         lappend bars $bar
         set bar_top [expr {max($bar_top, [lindex $bar 3])}]
     }
-    set grails [dict create]
-    set bottom [expr {$bar_top + [mat::u $rail_clear]}]
-    foreach net {GA GB} {
-        set rect [list $xl $bottom $xr [expr {$bottom + $rh}]]
-        mat::paint m2 {*}$rect
-        dict set grails $net $rect
-        set bottom [expr {$bottom + $rp}]
-    }
+    lassign [mat::rail_stack {GA GB} $xl $xr [expr {$bar_top + [mat::u $rail_clear]}] \
+        1 $rh $rs] grails grails_top
 
     # Source and drain columns down to their rails, gates up to theirs
-    set va [mat::u [mat::rules::get via1.area]]
     set fingers [dict create A {} B {}]
     foreach p $placed bar $bars {
         lassign $p letter g ox
-        set cols [dict get $g columns]
         if {$letter eq "dummy"} {
-            # Every terminal of a dummy goes to the body tap
-            set overlap [mat::u [mat::rules::get m1.width]]
-            lassign [mat::bbox_of [lmap c $cols {mat::shift $c $ox 0}]] cx1 cy1 cx2 cy2
-            mat::paint m1 $cx1 [expr {$cy2 - $overlap}] $cx2 [expr {[lindex $bar 1] + $overlap}]
-            foreach c $cols {
-                lassign [mat::shift $c $ox 0] cx1 cy1 cx2 cy2
-                mat::paint m1 $cx1 [lindex $tap_m1 1] $cx2 $cy1
-            }
+            mat::tie_dummy $g $ox 0 $bar $tap_m1
             continue
         }
         foreach gate [dict get $g gates] {
             dict lappend fingers $letter [mat::rect_center [mat::shift $gate $ox 0]]
         }
         set j 0
-        foreach c $cols {
+        foreach c [dict get $g columns] {
             set net [expr {$j % 2 == 0 ? "D" : "S"}]$letter
-            lassign [mat::shift $c $ox 0] cx1 cy1 cx2 cy2
-            lassign [dict get $rails $net] rx1 ry1 rx2 ry2
-            set cx [expr {($cx1 + $cx2) / 2}]
-            set cy [expr {($ry1 + $ry2) / 2}]
-            mat::paint m1 $cx1 [expr {$cy - $va / 2}] $cx2 $cy1
-            mat::via1 [expr {$cx - $va / 2}] [expr {$cy - $va / 2}] \
-                [expr {$cx + $va / 2}] [expr {$cy + $va / 2}]
+            mat::column_to_rail [mat::shift $c $ox 0] [dict get $rails $net]
             incr j
         }
-        lassign [dict get $grails G$letter] rx1 ry1 rx2 ry2
-        set cx [expr {([lindex $bar 0] + [lindex $bar 2]) / 2}]
-        set cy [expr {($ry1 + $ry2) / 2}]
-        mat::paint m1 [expr {$cx - $va / 2}] [lindex $bar 1] [expr {$cx + $va / 2}] $cy
-        mat::via1 [expr {$cx - $va / 2}] [expr {$cy - $va / 2}] \
-            [expr {$cx + $va / 2}] [expr {$cy + $va / 2}]
+        mat::bar_to_rail $bar [dict get $grails G$letter]
     }
 
     # The n-well of a PMOS pair holds its devices and its tap
@@ -212,10 +170,11 @@ proc mat::pair::draw {name dev w l nf pattern dummies per} {
     foreach letter {A B} {
         dict set centroids $letter [mat::centroid [dict get $fingers $letter]]
     }
-    lassign [mat::bbox_of [list [list $xl [lindex $tap 1] $xr $bottom]]] bx1 by1 bx2 by2
+    lassign [mat::bbox_of [list [list $xl [lindex $tap 1] $xr $grails_top]]] bx1 by1 bx2 by2
     return [dict create cell $name command mat::pair dev $dev w $w l $l nf $nf \
         pattern $pattern dummies $dummies fingers_per_group $per \
         symmetric [expr {$pattern eq [string reverse $pattern]}] \
+        common_centroid [expr {$pattern eq [string reverse $pattern]}] \
         bbox [mat::rect_um [list $bx1 $by1 $bx2 $by2]] \
         ports $ports centroids $centroids spice $spice]
 }

@@ -309,7 +309,7 @@ proc mat::passarray::draw {name dev w l nf imax plan} {
     set bbox [mat::bbox_of [list $ltap $sbar $dbar $tap]]
     return [dict create cell $name command mat::passarray dev $dev w $w l $l nf $nf \
         imax $imax bbox [mat::rect_um $bbox] ports $ports \
-        centroids [dict create MP [mat::centroid $fingers]] spice $spice \
+        centroids [dict create MP [mat::centroid $fingers]] common_centroid 0 spice $spice \
         rows $rows fingers_per_row $k \
         straps [dict create \
             m2_strap_um [dict get $plan strap_h] \

@@ -1,6 +1,7 @@
 # Draws every case of the sweep files named in MAT_CASES and writes each
 # cell's GDS.  Run inside Magic with the sky130A rcfile; exits non-zero
-# when a case fails to draw or breaks a sweep assertion.
+# when a case fails to draw or breaks a sweep assertion.  MAT_BUILD names
+# another build folder, for a private run beside the main one.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -8,6 +9,9 @@ if {[catch {
     package require mat
     drc off
     set build [file join $root build]
+    if {[info exists ::env(MAT_BUILD)] && $::env(MAT_BUILD) ne {}} {
+        set build [file normalize $::env(MAT_BUILD)]
+    }
     mat::setup -build $build -block prims
     set gdsdir [mat::outdir gds]
     set failures {}
@@ -17,7 +21,11 @@ if {[catch {
     # One sweep case: draw, check the centroids, write the GDS
     proc case {command args} {
         global gdsdir failures drawn times
-        set name [dict get $args -name]
+        set at [lsearch -exact $args -name]
+        if {$at < 0} {
+            error "case $command: no -name"
+        }
+        set name [lindex $args [expr {$at + 1}]]
         set t0 [::tcl::clock::microseconds]
         if {[catch {set result [$command {*}$args]} err]} {
             lappend failures "$name: $err"
@@ -25,7 +33,7 @@ if {[catch {
             return
         }
         set ms [expr {([::tcl::clock::microseconds] - $t0) / 1000.0}]
-        set bad [check_centroids $result]
+        set bad [mat::centroid_mismatch $result]
         if {$bad ne {}} {
             lappend failures "$name: $bad"
             puts "FAIL $name: $bad"
@@ -39,22 +47,6 @@ if {[catch {
         puts $times [format "%s %.1f ms" $name $ms]
         puts [format "drew %s in %.1f ms" $name $ms]
         return $result
-    }
-
-    # Matched devices must share one centroid, within one grid step
-    proc check_centroids {result} {
-        if {![dict exists $result symmetric] || ![dict get $result symmetric]} {
-            return {}
-        }
-        set points [dict values [dict get $result centroids]]
-        lassign [lindex $points 0] x0 y0
-        foreach p [lrange $points 1 end] {
-            lassign $p x y
-            if {abs($x - $x0) > 0.005 || abs($y - $y0) > 0.005} {
-                return "centroids differ: [dict get $result centroids]"
-            }
-        }
-        return {}
     }
 
     foreach file $::env(MAT_CASES) {

@@ -1,5 +1,7 @@
 # Runs the tcltest files in tests/cases inside Magic.  A failure listed in
-# tests/cases/misses.txt is reported but does not fail the run.
+# tests/cases/misses.txt is reported but does not fail the run.  MAT_TESTS
+# may name some of the files and MAT_BUILD another build folder, for a
+# private run while working.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -7,7 +9,11 @@ if {[catch {
     package require tcltest
     package require mat
     drc off
-    set work [file join $root build unit]
+    set build [file join $root build]
+    if {[info exists ::env(MAT_BUILD)] && $::env(MAT_BUILD) ne {}} {
+        set build [file normalize $::env(MAT_BUILD)]
+    }
+    set work [file join $build unit]
     file delete -force $work
     file mkdir $work
     mat::setup -build $work -block unit
@@ -30,7 +36,18 @@ if {[catch {
     set passed 0
     set failed 0
     set names {}
-    foreach file [lsort [glob -directory [file join $root tests cases] *.test]] {
+    set files [lsort [glob -directory [file join $root tests cases] *.test]]
+    if {[info exists ::env(MAT_TESTS)] && $::env(MAT_TESTS) ne {}} {
+        set files {}
+        foreach name $::env(MAT_TESTS) {
+            set path [file join $root tests cases $name]
+            if {![file readable $path]} {
+                error "MAT_TESTS names $name, which tests/cases does not hold"
+            }
+            lappend files $path
+        }
+    }
+    foreach file $files {
         source $file
     }
     set passed $tcltest::numTests(Passed)
@@ -53,7 +70,7 @@ if {[catch {
         }
     }
     dict for {name reason} $misses {
-        if {$name ni $fails} {
+        if {$name ni $fails && !([info exists ::env(MAT_TESTS)] && $::env(MAT_TESTS) ne {})} {
             puts "listed miss now passes, remove it from misses.txt: $name"
         }
     }

@@ -34,8 +34,11 @@ not a 1.8 V MOS (`nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_lvt`,
 read is refused with an error that names the option, and no cell is left behind.
 
 The returned dict always holds `cell`, `bbox` (um), `ports` (each with its metal
-layer and rectangle), `centroids` (the mean gate centre of each device, um) and
-`spice` (the view's path), plus the fields of each command below.
+layer and rectangle), `centroids` (the mean centre of each device's units, um,
+dummies left out), `common_centroid` (1 when the arrangement was asked to give
+every device the same centroid) and `spice` (the view's path), plus the fields of
+each command below. The sweep fails a case whose result asks for a common centroid
+when two device centroids differ by more than one grid step.
 
 ## mat::pair
 
@@ -61,6 +64,47 @@ B is the well (the LDO ties the input pair's well to its common source). A patte
 that reads the same backwards (ABBA, ABBAABBA) puts both centroids on the centre
 of the array, and the result says so with `symmetric 1`. The sweep asserts the
 centroids coincide for every such case.
+
+## mat::mirror
+
+    mat::mirror -name NAME -dev DEV -ratio {R0 R1 ...} -l L [-w 1] [-centroid]
+
+A current mirror of equal unit devices, each one finger of W. The first ratio
+entry is the reference and the rest are outputs, so `-ratio {1 4}` draws one
+reference unit and four output units. Every row has one dummy unit at each end,
+and all its gates are contacted on the side away from the rails.
+
+Without `-centroid` the units stand in one row, above the drain rails and the
+source rail, with the gate rail and the body tap above them. Where at most one
+count is odd the row reads the same backwards, so `{1 4}` gives O O R O O and the
+devices share a centroid along the row, but the result only promises a common
+centroid when `-centroid` is given.
+
+With `-centroid` the units stand on two rows around the rails, the lower row
+holding the upper row's units in reverse order. Every device then has the same
+centroid, the array's centre, but only when each device has an even number of
+units. When a count is odd, as in `{1 4}`, every unit is split into two fingers of
+W/2 and the counts double, so `{1 4}` becomes 2 and 8 fingers of half width, five
+a row. A W whose half falls below the kit minimum, or off the 5 nm grid, is
+refused with a message that names `-ratio`. The rails below the upper row carry
+the drains and the sources, the lower row has drain rails of its own in mirror
+order under the shared source rail, and metal1 straps at both ends of the array
+join the two rails of each drain, the two gate rails and the two taps.
+
+| port | layer | place |
+| --- | --- | --- |
+| D0, D1, ... | metal2 | drain rails below the upper row, in that order from the devices down |
+| G | metal2 | gate rail above the upper row |
+| S | metal2 | source rail below the drain rails |
+| B | metal1 | body tap strip above the gate rail |
+
+The reference's drain D0 is a port of its own and is not tied to G inside the
+cell. The level above ties D0 to G for a simple mirror, or G to a cascode's drain
+for a cascoded one, and `signoff` refuses a cell whose ports are shorted. Every
+terminal of a dummy goes to B. A PMOS mirror sits in one n-well with its taps. A
+unit may be at most 12.7 um wide, which keeps every diffusion within the kit's
+15 um latch-up distance of its row's tap. The result gives `rows` (the device
+index of every unit along each row), `split` and `finger_w`.
 
 ## mat::passarray
 
