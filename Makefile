@@ -5,7 +5,8 @@ $(error PDK_ROOT must name the folder that holds sky130A)
 endif
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-SWEEPS := tests/cases/pair.tcl tests/cases/passarray.tcl tests/cases/mirror.tcl
+SWEEPS := tests/cases/pair.tcl tests/cases/passarray.tcl tests/cases/mirror.tcl \
+    tests/cases/caparray.tcl tests/cases/resarray.tcl
 
 .PHONY: all prims draw unit review loopstudy test clean
 

@@ -39,7 +39,8 @@ proc mat::outdir {kind} {
 
 # Option parsing.  The spec is a list of {option kind default}, where a
 # default of "required" marks an option that must be given.  An option of
-# kind flag takes no value and is 1 when given.
+# kind flag takes no value and is 1 when given, and a kind {choice a b}
+# takes one of the words after it.
 proc mat::parse_options {cmd argv spec} {
     set opts [dict create]
     set kinds [dict create]
@@ -78,7 +79,7 @@ proc mat::parse_options {cmd argv spec} {
 }
 
 proc mat::check_value {cmd opt kind value} {
-    switch -- $kind {
+    switch -- [lindex $kind 0] {
         name {
             if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
                 error "$cmd: $opt must be a cell name of letters, digits and _, got '$value'"
@@ -120,6 +121,12 @@ proc mat::check_value {cmd opt kind value} {
                 }
             }
             set value [lmap item $value {expr {int($item)}}]
+        }
+        choice {
+            set known [lrange $kind 1 end]
+            if {$value ni $known} {
+                error "$cmd: $opt must be [join [lrange $known 0 end-1] {, }] or [lindex $known end], got '$value'"
+            }
         }
         current {
             set amps [si_value $value]
@@ -543,6 +550,94 @@ proc mat::tie_dummy {geom ox oy bar tap_m1} {
     paint m1 $cx1 $y1 $cx2 $y2
 }
 
+# Device indices along a row that reads the same backwards, or {} when
+# more than one count is odd.  Pairs of places from the ends inwards go to
+# the device furthest behind its share, and an odd count takes the centre.
+proc mat::row_symmetric {counts} {
+    set total 0
+    set pairs {}
+    set centre {}
+    set k 0
+    foreach n $counts {
+        incr total $n
+        lappend pairs [expr {$n / 2}]
+        if {$n % 2} {
+            lappend centre $k
+        }
+        incr k
+    }
+    if {[llength $centre] > 1} {
+        return {}
+    }
+    set npairs [expr {$total / 2}]
+    set row [lrepeat $total {}]
+    set given [lrepeat [llength $counts] 0]
+    for {set p 0} {$p < $npairs} {incr p} {
+        set best -1
+        set lead {}
+        for {set k 0} {$k < [llength $counts]} {incr k} {
+            set have [lindex $given $k]
+            if {$have >= [lindex $pairs $k]} continue
+            # Deficit in units of 1/(2 total), exact in integers
+            set behind [expr {[lindex $counts $k] * ($p + 1) - $have * $total}]
+            if {$best < 0 || $behind > $lead} {
+                set best $k
+                set lead $behind
+            }
+        }
+        lset row $p $best
+        lset row [expr {$total - 1 - $p}] $best
+        lset given $best [expr {[lindex $given $best] + 1}]
+    }
+    if {[llength $centre]} {
+        lset row [expr {$total / 2}] [lindex $centre 0]
+    }
+    return $row
+}
+
+# Device indices along a row, each device spread by filling the places
+# from the centre outwards with the device furthest behind its share
+proc mat::row_spread {counts} {
+    set total [tcl::mathop::+ {*}$counts]
+    set row [lrepeat $total {}]
+    set given [lrepeat [llength $counts] 0]
+    set order {}
+    set mid [expr {($total - 1) / 2}]
+    for {set d 0} {[llength $order] < $total} {incr d} {
+        foreach i [list [expr {$mid - $d}] [expr {$mid + 1 + $d}]] {
+            if {$i >= 0 && $i < $total && [llength $order] < $total} {
+                lappend order $i
+            }
+        }
+    }
+    foreach i $order {
+        set k [behind $counts $given 1]
+        lset row $i $k
+        lset given $k [expr {[lindex $given $k] + 1}]
+    }
+    return $row
+}
+
+# The device with at least need units left that is furthest behind its
+# share, the lowest index among equals
+proc mat::behind {counts given need} {
+    set best {}
+    set k 0
+    foreach n $counts g $given {
+        if {$n - $g >= $need} {
+            set share [expr {double($g) / $n}]
+            if {$best eq {} || $share < [lindex $best 1] - 1e-12} {
+                set best [list $k $share]
+            }
+        }
+        incr k
+    }
+    if {$best eq {}} {
+        error "mat: no device has $need units left to place"
+    }
+    return [lindex $best 0]
+}
+
 # SPICE view of the MOS devices a primitive meant to draw.  Each device is
 # {name drain gate source body model w l m}.
 proc mat::write_spice {cell ports devices {comment {}}} {
@@ -624,3 +719,5 @@ proc mat::rect_center {rect} {
 source [file join $mat::home pair.tcl]
 source [file join $mat::home passarray.tcl]
 source [file join $mat::home mirror.tcl]
+source [file join $mat::home caparray.tcl]
+source [file join $mat::home resarray.tcl]

@@ -37,6 +37,29 @@ namespace eval mat::rules {
     variable em_lef_temp_c 90.0
     variable em_design_temp_c 125.0
 
+    # Kit rules of the two MIM devices, in microns.  A via size holds the
+    # cut and its enclosure as Magic draws a contact (via3.1 + 2 via3.4,
+    # via4.1 + 2 via4.4).  The metal spacings are the wide-metal values
+    # (met3.3d, met4.5b) or met5.2, and the unit gaps are the generator's
+    # end_spacing and cap_spacing.
+    variable mim [dict create \
+        cap_mim_m3_1 [dict create \
+            bot metal3 top metal4 via via3 capm mimcap contact mimcapcontact \
+            via_size 0.32 top_over_via 0.005 bot_space 0.40 top_space 0.40 \
+            capm_space 0.84 capm_to_bot 1.34 unit_gap_x 1.2 unit_gap_y 1.2] \
+        cap_mim_m3_2 [dict create \
+            bot metal4 top metal5 via via4 capm mimcap2 contact mimcap2contact \
+            via_size 1.18 top_over_via 0.12 bot_space 0.40 top_space 1.60 \
+            capm_space 0.84 capm_to_bot 1.34 unit_gap_x 2.0 unit_gap_y 1.2]]
+
+    # Poly resistor segments as the kit generator draws them.  It centres a
+    # segment on its origin on the 5 nm grid, so only lengths in steps of
+    # 0.01 um come out as asked.  It draws the body 0.16 um shorter than l,
+    # which Magic adds back on extraction, and the body must still be
+    # 0.35 um long (poly.1a of P+ poly), so the generator's own lmin of
+    # 0.5 um fails DRC.
+    variable poly_res [dict create length_step 0.01 body_short 0.16 body_min 0.35]
+
     variable techlef {}
     variable em {}
 }
@@ -47,6 +70,19 @@ proc mat::rules::get {key} {
         error "mat: no kit rule named $key"
     }
     return [dict get $rule $key]
+}
+
+proc mat::rules::mim {dev} {
+    variable mim
+    if {![dict exists $mim $dev]} {
+        error "mat: no MIM rules for $dev"
+    }
+    return [dict get $mim $dev]
+}
+
+proc mat::rules::poly_res {key} {
+    variable poly_res
+    return [dict get $poly_res $key]
 }
 
 proc mat::rules::generator {key} {

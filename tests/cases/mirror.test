@@ -140,10 +140,10 @@ test mirror-row-spread {two odd counts in one row cannot share a centroid} -body
     list [dict get $r common_centroid] [expr {abs([lindex [dict get $c M0] 0] - [lindex [dict get $c M2] 0]) > 0.1}]
 } -result {0 1}
 
-test mirror-arrange-symmetric {mirror pairs go to the device furthest behind its share} -body {
+test mirror-arrange-symmetric {mirror pairs from the ends go to the device furthest behind its share} -body {
     list [mat::row_symmetric {1 4}] [mat::row_symmetric {4 1}] [mat::row_symmetric {2 4}] \
         [mat::row_symmetric {1 2 3}]
-} -result {{1 1 0 1 1} {0 0 1 0 0} {1 1 0 0 1 1} {}}
+} -result {{1 1 0 1 1} {0 0 1 0 0} {1 0 1 1 0 1} {}}
 
 test mirror-arrange-spread {places fill from the centre with the device furthest behind} -body {
     list [mat::row_spread {1 2}] [mat::row_spread {2 1}] [mat::row_spread {1 1 1}]

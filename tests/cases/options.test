@@ -76,3 +76,17 @@ test centroid-garbled {a centroid that is not a point fails} -body {
 test centroid-garbled-first {a first centroid that is not a point fails} -body {
     mat::centroid_mismatch [centroid_result 1 {A {0} B {0 0}}]
 } -match glob -result {*not a point*}
+
+proc opt_choice {args} {
+    return [mat::parse_options mat::t $args {
+        {-dummies {choice ring none} ring}
+    }]
+}
+
+test options-choice {a known word is read and the default holds} -body {
+    list [dict get [opt_choice] -dummies] [dict get [opt_choice -dummies none] -dummies]
+} -result {ring none}
+
+test options-choice-unknown {an unknown word is refused with the known ones} -body {
+    opt_choice -dummies "ri ng"
+} -returnCodes error -match glob -result {*-dummies must be ring or none, got 'ri ng'*}

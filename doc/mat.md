@@ -106,6 +106,100 @@ unit may be at most 12.7 um wide, which keeps every diffusion within the kit's
 15 um latch-up distance of its row's tap. The result gives `rows` (the device
 index of every unit along each row), `split` and `finger_w`.
 
+## mat::caparray
+
+    mat::caparray -name NAME -dev DEV -units {N0 N1 ...} [-w 5] [-l 5] [-dummies ring]
+
+Two or more capacitors built from equal MIM units of the kit, each W by L um, of
+`cap_mim_m3_1` (bottom plate on metal3, top plate on metal4) or `cap_mim_m3_2`
+(metal4 and metal5). Capacitor k gets Nk units on one grid, and a unit and its
+mirror about the array's centre always belong to the same capacitor, so every
+capacitor has its centroid on the centre. An odd count needs the centre cell,
+which only a grid with both sides odd has, or three cells whose offsets from the
+centre sum to zero, and two odd counts share such a triple and its mirror. So
+`{2 1}` gives the row 0 1 0, and `{3 5}` fills a 3 by 3 grid with the centre left
+spare. Two capacitors of a single unit each cannot share a centroid and are
+refused. We take the cheapest grid that fits, counting a spare cell twice and
+each cell of difference between the sides once. The capacitor furthest behind its
+share then takes the mirror pair that its own units crowd least, which spreads
+every capacitor over the array and gives two equal capacitors a checkerboard.
+
+With `-dummies ring` a full ring of dummy units surrounds the grid and spare
+cells are dummies too, with both plates of every dummy on DUM. With
+`-dummies none` spare cells stay empty and there is no DUM.
+
+Every unit row has a channel of tracks on the bottom-plate metal beside it, one
+track for the top and one for the bottom of each capacitor and one for DUM. A
+unit reaches its two tracks by straight stubs on the top-plate metal, one from
+the middle of its top plate and one from the kit's bottom-plate contact strip.
+Rows below the middle of the array use the channel below them, rows above it the
+channel above, and the middle row splits at its centre. A unit and its mirror
+therefore meet the same track order from opposite sides, and every capacitor
+gets the same mean stub length. Trunks at the sides join each net's tracks, and
+no stub crosses another unit's plate.
+
+| port | layer | place |
+| --- | --- | --- |
+| TOP0, TOP1, ... | metal4 (metal5 for cap_mim_m3_2) | trunks left of the array, TOP0 nearest |
+| BOT0, BOT1, ... | metal4 (metal5) | trunks right of the array, BOT0 nearest |
+| DUM | metal4 (metal5) | outermost trunk on the left, only with dummies |
+
+The ports follow the kit device with the top plate first, in the order TOP0 BOT0
+TOP1 BOT1 ... DUM. The SPICE view has one line a capacitor with `m` set to its
+unit count, and one line for the dummies with both terminals on DUM, which
+`signoff` drops as shorted. W and L must lie within the generator's limits (2 to
+30 um) and be whole multiples of 0.01 um, because the generator centres the
+plate on its origin. The result gives `grid`, `arrangement` (rows from the top,
+with D for a dummy and - for an empty cell), `values` (each capacitor's nominal
+capacitance in F from the generator's area and perimeter figures) and `wiring`
+(the track pitch and each capacitor's mean top and bottom stub in um).
+
+The ring costs area in small arrays. The LDO case of the sweep (`cap_ldo`,
+`-units {10 6 4} -w 10 -l 10`) holds 2,000 um2 of plate in a 9,465 um2 cell,
+because 22 of its 42 units are dummies.
+
+## mat::resarray
+
+    mat::resarray -name NAME -dev res_xhigh_po|res_high_po -units {N0 N1 ...} [-w 0.35] [-l 10] [-dummies 1]
+
+Two or more poly resistors built from equal segments of length L in one row.
+`-w` must be one of the kit's widths of the device (0.35, 0.69, 1.41, 2.85 and
+5.73 um), and each segment is the kit's width-specific device, such as
+`sky130_fd_pr__res_xhigh_po_0p35`. All segments come from one generated cell at
+the kit's pitch, with `-dummies` segments at each end of the row.
+
+Positions are filled in mirror pairs from the row ends inwards, and each pair
+goes to the resistor furthest behind its share of the segments. A resistor with
+an odd count takes the centre, so every resistor has its centroid on the row
+centre. Only one odd count fits, so with more than one (`-units {3 5}`) every
+segment is split into two of half the length. The values stay the same apart
+from the extra heads. `arrangement` in the result gives the row, with D for a
+dummy. `mat::mirror` orders a single row the same way.
+
+| port | layer | place |
+| --- | --- | --- |
+| P0, P1, ... | metal2 | left end of the resistor's own track below the row |
+| N0, N1, ... | metal2 | right end of the resistor's track, above the row for an odd segment count and below it for an even one |
+| B | metal1 | bottom strip of the ptap ring around the array |
+
+The segments of one resistor are joined in series from left to right, top head
+to top head and then bottom head to bottom head, on that resistor's metal2
+track. Every terminal of a dummy goes to the ring, which is the substrate
+terminal of every segment.
+
+A segment must be at least 0.51 um long. The generator draws the body 0.16 um
+shorter than L, and the body must stay 0.35 um long, so the generator's own
+minimum of 0.5 um fails DRC. L must be a multiple of 0.01 um, and a multiple of
+0.02 um when the segments are split. `values` gives each resistor's resistance
+at the typical corner from the body and head figures of the kit's ngspice model.
+For 0.35 um `res_xhigh_po` that is 5714 ohm/um plus 588 ohm a segment. The LDO
+divider case of the sweep (`res_ldo_fb`, `-units {7 5} -l 6.8`) gives 280.2 and
+200.2 kohm.
+
+`signoff` merges series resistors before LVS, so a segment wired into the wrong
+resistor would still match. The unit test `res-extract-chains` therefore
+extracts a drawn array with Magic and walks each resistor from P to N.
+
 ## mat::passarray
 
     mat::passarray -name NAME -dev DEV -w W -nf NF [-l L] -imax I
@@ -148,8 +242,11 @@ diffusion contacts and the mcon cuts over them (585 ohm a p-diffusion contact an
 
 ## Measured on the sweep
 
-`make prims` draws 15 pair cases and 8 pass array cases, and
-`signoff run signoff/prims.toml` passes DRC and LVS on all 23. The LDO's pass
+`make prims` draws 15 pair cases, 8 pass array cases, 11 mirror cases, 9
+capacitor arrays and 10 resistor arrays, and `signoff run signoff/prims.toml`
+passes DRC and LVS on all 53 and catches both planted faults. That run took 23 s
+on 8 cores and 102 CPU-seconds, 45 of them for DRC and LVS alone (measured with
+`/usr/bin/time` on this machine when the three arrays landed). The LDO's pass
 array (`mpo_ldo`) is extracted with wire resistance and simulated at the LDO's
 nine corners with its gate at 0.15 V, VIN 1.44 V and 5 mA. Its drop ranges from
 67.1 mV to 144.5 mV (sf_cold), against the 250 mV of the LDO's dropout row.
