@@ -320,11 +320,19 @@ proc mat::mos_cell {dev params} {
     return $geom
 }
 
-# Rectangles of a .mag file by layer
-proc mat::read_mag {path} {
+proc mat::read_text {path} {
+    if {![file readable $path]} {
+        error "mat: $path cannot be read"
+    }
     set f [open $path]
     set text [read $f]
     close $f
+    return $text
+}
+
+# Rectangles of a .mag file by layer
+proc mat::read_mag {path} {
+    set text [read_text $path]
 
     # Magic writes a cell in the coarsest units that hold its geometry and
     # states them in a magscale line, which is absent for whole lambdas

@@ -167,7 +167,7 @@ proc mat::resarray::figures {model w} {
         error "mat::resarray: PDK_ROOT is not set, so the resistor models cannot be read"
     }
     set lib [file join $::env(PDK_ROOT) sky130A libs.tech ngspice sky130_fd_pr__model__linear.model.spice]
-    set text [read_text $lib]
+    set text [mat::read_text $lib]
     set files {}
     foreach {all path} [regexp -all -inline -line {^\.include\s+"([^"]+)"} $text] {
         lappend files [file normalize [file join [file dirname $lib] $path]]
@@ -200,20 +200,10 @@ proc mat::resarray::figures {model w} {
     return [list $sheet $head]
 }
 
-proc mat::resarray::read_text {path} {
-    if {![file readable $path]} {
-        error "mat::resarray: $path cannot be read"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
 proc mat::resarray::subckt_text {files name} {
     foreach path $files {
         if {[file tail $path] ne "$name.model.spice"} continue
-        set text [read_text $path]
+        set text [mat::read_text $path]
         if {[regexp -line -indices "^\\.subckt\\s+$name\\s" $text at]} {
             set from [lindex $at 0]
             set to [string first "\n.ends" $text $from]
