@@ -196,6 +196,12 @@ For 0.35 um `res_xhigh_po` that is 5714 ohm/um plus 588 ohm a segment. The LDO
 divider case of the sweep (`res_ldo_fb`, `-units {7 5} -l 6.8`) gives 280.2 and
 200.2 kohm.
 
+Size a resistor from the width-specific model, which is the one Magic extracts.
+The kit's generic `sky130_fd_pr__res_xhigh_po` model disagrees with it. At tt
+and 27 C, ngspice gives 482.5 kohm for the generic device at w 0.35 and l 65.43
+(the IBIAS source of `benches/ldo/`) and 377.4 kohm for
+`sky130_fd_pr__res_xhigh_po_0p35` at l 66.
+
 `signoff` merges series resistors before LVS, so a segment wired into the wrong
 resistor would still match. The unit test `res-extract-chains` therefore
 extracts a drawn array with Magic and walks each resistor from P to N.
