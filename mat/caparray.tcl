@@ -356,14 +356,9 @@ proc mat::caparray::pick_triples {found used count} {
 # bottom-plate contact strip on the top metal and the bottom metal
 proc mat::caparray::unit_cell {dev w l} {
     set rule [mat::rules::mim $dev]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$dev \
-        w [mat::fmt $w] l [mat::fmt $l] nx 1 ny 1]
-    set path [file join [mat::outdir mag] $cell.mag]
-    if {![file exists $path]} {
-        cellname filepath $cell [mat::outdir mag]
-        writeall force $cell
-    }
-    set layers [dict get [mat::read_mag $path] layers]
+    set kit [mat::kit_cell $dev [list w [mat::fmt $w] l [mat::fmt $l] nx 1 ny 1]]
+    set cell [dict get $kit cell]
+    set layers [dict get $kit layers]
     foreach key {bot top via capm contact} {
         set layer [dict get $rule $key]
         if {![dict exists $layers $layer]} {

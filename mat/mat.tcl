@@ -297,11 +297,10 @@ proc mat::end_cell {name} {
     writeall force $name
 }
 
-# Draw one kit MOS device with the kit's generator in a cell of its own and
-# read back its geometry from the saved view.  Returns a dict with the cell
-# name, bounding box, gate rectangles, source/drain columns and the gate
-# contact pad rows, all in grid units about the device's own origin.
-proc mat::mos_cell {dev params} {
+# Draw one kit device with the kit's generator in a cell of its own, save
+# it and read it back.  Returns a dict of the cell name and its rectangles
+# by layer, in grid units about the device's own origin.
+proc mat::kit_cell {dev params} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$dev {*}$params]
     set path [file join [outdir mag] $cell.mag]
     if {![file exists $path]} {
@@ -310,7 +309,13 @@ proc mat::mos_cell {dev params} {
     }
     set geom [read_mag $path]
     dict set geom cell $cell
-    set geom [mos_geometry $geom]
+    return $geom
+}
+
+# A kit MOS device with its geometry: the bounding box, gate rectangles,
+# source/drain columns and the gate contact pad rows
+proc mat::mos_cell {dev params} {
+    set geom [mos_geometry [kit_cell $dev $params]]
 
     # The gates read back must have the drawn W
     lassign [lindex [dict get $geom gates] 0] gx1 gy1 gx2 gy2

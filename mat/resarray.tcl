@@ -250,13 +250,9 @@ proc mat::resarray::draw {name model w plan dummies note} {
 
     # One generated cell holds every segment at the kit's pitch
     set params [list w [mat::fmt $w] l [mat::fmt $l] m 1 nx $nx guard 0]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$params]
-    set path [file join [mat::outdir mag] $cell.mag]
-    if {![file exists $path]} {
-        cellname filepath $cell [mat::outdir mag]
-        writeall force $cell
-    }
-    set segs [segments $path $cell $nx $w]
+    set kit [mat::kit_cell $model $params]
+    set cell [dict get $kit cell]
+    set segs [segments [dict get $kit layers] $cell $nx $w]
     mat::place [dict create cell $cell] 0 0
 
     # Tracks of each resistor above and below the row, nearest first
@@ -396,8 +392,7 @@ proc mat::resarray::head_mid {s side} {
 
 # Segments of the generated cell from left to right: body, centre and the
 # metal1 over each head, in grid units about the cell's origin
-proc mat::resarray::segments {path cell nx w} {
-    set layers [dict get [mat::read_mag $path] layers]
+proc mat::resarray::segments {layers cell nx w} {
     set bodies {}
     dict for {layer rects} $layers {
         if {[regexp {polyres$} $layer]} {
