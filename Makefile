@@ -6,9 +6,9 @@ endif
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SWEEPS := tests/cases/pair.tcl tests/cases/passarray.tcl tests/cases/mirror.tcl \
-    tests/cases/caparray.tcl tests/cases/resarray.tcl
+    tests/cases/caparray.tcl tests/cases/resarray.tcl tests/cases/guardring.tcl
 
-.PHONY: all prims draw unit review loopstudy test clean
+.PHONY: all prims draw rings unit review loopstudy test clean
 
 all: prims
 
@@ -16,6 +16,7 @@ all: prims
 # row of signoff/pending only makes room for misses listed under keys of
 # their own, so while no such row exists anything short of PASS fails.
 prims: draw
+	$(MAKE) --no-print-directory rings
 	signoff run signoff/prims.toml | tee build/prims/signoff.txt
 	@verdict=$$(tail -n 1 build/prims/signoff.txt); \
 	case "$$verdict" in \
@@ -25,11 +26,16 @@ prims: draw
 	esac
 	tclsh tools/wireres.tcl build/signoff/prims/netlists/mpo_ldo.spice S D \
 	    --estimate build/prims/results/mpo_ldo.dict
+	MAT_CELLS="gr_two" $(MAGIC) tools/checkcell.tcl </dev/null
 
 draw:
 	rm -rf build/prims
 	MAT_CASES="$(SWEEPS)" $(MAGIC) tools/draw.tcl </dev/null
 	tclsh tools/cellcheck.tcl signoff/prims.toml build/prims/cells.txt
+
+# Every guard ring of the sweep against its list and the drawn GDS
+rings:
+	tools/ringcheck tests/cases/guardring.rings build/prims/rings 'build/prims/gds/{cell}.gds'
 
 unit:
 	$(MAGIC) tools/unit.tcl </dev/null

@@ -122,6 +122,27 @@ proc mat::check_value {cmd opt kind value} {
             }
             set value [lmap item $value {expr {int($item)}}]
         }
+        names {
+            if {[catch {llength $value} n] || $n == 0} {
+                error "$cmd: $opt must be a list of one or more instance names, got '$value'"
+            }
+            foreach item $value {
+                if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $item]} {
+                    error "$cmd: $opt must be a list of instance names of letters, digits and _, got '$item'"
+                }
+            }
+            if {[llength [lsort -unique $value]] != $n} {
+                error "$cmd: $opt names an instance twice in '$value'"
+            }
+        }
+        point {
+            if {[catch {llength $value} n] || $n != 2
+                    || ![string is double -strict [lindex $value 0]]
+                    || ![string is double -strict [lindex $value 1]]} {
+                error "$cmd: $opt must be a point {x y} in microns, got '$value'"
+            }
+            set value [list [snap_um [lindex $value 0]] [snap_um [lindex $value 1]]]
+        }
         choice {
             set known [lrange $kind 1 end]
             if {$value ni $known} {
@@ -278,6 +299,27 @@ proc mat::tap_strip {pol x1 y1 x2 y2} {
     paint li $c1 [expr {$y1 + $li}] $c2 [expr {$y2 - $li}]
     mcon $c1 [expr {$y1 + $tap}] $c2 [expr {$y2 - $tap}]
     return [list [expr {$c1 - $m1side}] [expr {$y1 + $m1}] [expr {$c2 + $m1side}] [expr {$y2 - $m1}]]
+}
+
+# A closed tap ring of the body of pol (n for ptap, p for ntap).  Full-width
+# strips below and above, side strips between them, with local interconnect
+# and metal1 joined at the corners.  Returns the metal1 of each strip.
+proc mat::tap_ring {pol x1 y1 x2 y2 tw} {
+    set bot [tap_strip $pol $x1 $y1 $x2 [expr {$y1 + $tw}]]
+    set top [tap_strip $pol $x1 [expr {$y2 - $tw}] $x2 $y2]
+    set cut [u [rules::get mcon.size]]
+    set sides {}
+    foreach {sx1 sx2} [list $x1 [expr {$x1 + $tw}] [expr {$x2 - $tw}] $x2] {
+        set side [tap_strip $pol $sx1 [expr {$y1 + $tw}] $sx2 [expr {$y2 - $tw}]]
+        lassign $side mx1 my1 mx2 my2
+        set cx [expr {($sx1 + $sx2) / 2 - $cut / 2}]
+        set bc [expr {$y1 + $tw / 2}]
+        set tc [expr {$y2 - $tw / 2}]
+        paint li $cx $bc [expr {$cx + $cut}] $tc
+        paint m1 $mx1 $bc $mx2 $tc
+        lappend sides $side
+    }
+    return [dict create bot $bot top $top left [lindex $sides 0] right [lindex $sides 1]]
 }
 
 # Start a new, empty cell for a primitive
@@ -734,3 +776,6 @@ source [file join $mat::home passarray.tcl]
 source [file join $mat::home mirror.tcl]
 source [file join $mat::home caparray.tcl]
 source [file join $mat::home resarray.tcl]
+source [file join $mat::home instance.tcl]
+source [file join $mat::home guardring.tcl]
+source [file join $mat::home check.tcl]

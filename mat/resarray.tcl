@@ -282,7 +282,7 @@ proc mat::resarray::draw {name model w plan dummies note} {
     set rx2 [expr {$xr + $clear + $tw}]
     set ry1 [expr {[lindex [lindex $tracks_bot end] 0] - $clear - $tw}]
     set ry2 [expr {[lindex [lindex $tracks_top end] 1] + $clear + $tw}]
-    set ring [ring $rx1 $ry1 $rx2 $ry2 $tw]
+    set ring [mat::tap_ring n $rx1 $ry1 $rx2 $ry2 $tw]
     lassign [dict get $ring bot] bm1x1 bm1y1 bm1x2 bm1y2
     lassign [dict get $ring top] tm1x1 tm1y1 tm1x2 tm1y2
 
@@ -438,23 +438,4 @@ proc mat::resarray::segments {layers cell nx w} {
             top [mat::bbox_of $top] bot [mat::bbox_of $bot]]
     }
     return $segs
-}
-
-# A closed ptap ring: full-width strips below and above, side strips
-# between them, with local interconnect and metal1 joined at the corners.
-# Returns the metal1 of the bottom and top strips.
-proc mat::resarray::ring {x1 y1 x2 y2 tw} {
-    set bot [mat::tap_strip n $x1 $y1 $x2 [expr {$y1 + $tw}]]
-    set top [mat::tap_strip n $x1 [expr {$y2 - $tw}] $x2 $y2]
-    set cut [mat::u [mat::rules::get mcon.size]]
-    foreach {sx1 sx2} [list $x1 [expr {$x1 + $tw}] [expr {$x2 - $tw}] $x2] {
-        set side [mat::tap_strip n $sx1 [expr {$y1 + $tw}] $sx2 [expr {$y2 - $tw}]]
-        lassign $side mx1 my1 mx2 my2
-        set cx [expr {($sx1 + $sx2) / 2 - $cut / 2}]
-        set bc [expr {$y1 + $tw / 2}]
-        set tc [expr {$y2 - $tw / 2}]
-        mat::paint li $cx $bc [expr {$cx + $cut}] $tc
-        mat::paint m1 $mx1 $bc $mx2 $tc
-    }
-    return [dict create bot $bot top $top]
 }

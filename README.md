@@ -22,15 +22,17 @@ LDO's design description.
 ## Tools
 
 Magic, Netgen, KLayout and ngspice with the sky130A kit under `$PDK_ROOT`,
-tclsh with tcltest, GNU make, and `signoff`. `.ci/run` installs the Debian
-packages of any that are missing; `signoff` and the kit come with the machine.
+tclsh with tcltest and tcllib's json, Python 3 with the `klayout` module, GNU
+make, and `signoff`. `.ci/run` installs the Debian packages of any that are
+missing, and the `klayout` module from PyPI; `signoff` and the kit come with the
+machine.
 The loop study also needs gnuplot for its plots (Debian's `gnuplot-nox`).
 
 ## Commands
 
 On a fresh machine, from the repository root:
 
-    make prims    # the main job: draw every primitive sweep case and sign them off
+    make prims    # the main job: draw every primitive sweep case, check its guard rings and sign them off
     make test     # unit tests, the sweep and its sign-off; this is what CI runs
 
 `make loopstudy` regenerates the loop study report and its plots; it runs

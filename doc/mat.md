@@ -246,16 +246,85 @@ diffusion contacts and the mcon cuts over them (585 ohm a p-diffusion contact an
 185 ohm an n-diffusion contact in the kit's Magic technology file), and
 `path_ohm` is their sum. For the LDO case they are 1.15, 1.47 and 2.62 ohm.
 
+## Blocks, instances and guard rings
+
+A block is a cell that places drawn primitives and wires them. `mat::instance`
+places a drawn cell in the cell being edited, with its origin at a point, under
+an instance name, and returns the instance's bounding box:
+
+    mat::instance gr_two_inp -name inp -at {0 0}
+
+`mat::guardring` draws a closed tap ring in a cell of its own around named
+instances of the block, places it under the ring's name, and labels the ring's
+net on its metal1:
+
+    mat::guardring -around {inp ld} -type ptap [-name NAME] [-net NET]
+
+A ptap ring lies in the substrate (net VSS unless `-net` says otherwise). An
+ntap ring lies in an n-well of its own (net VDD unless told), which keeps the
+kit's well spacing of 1.27 um to the box of the enclosed instances, so it never
+merges with their wells. The tap is 0.41 um wide, with local interconnect and
+metal1 over contacts on every side, joined at the corners. A ptap ring keeps
+0.28 um (the wide-metal1 spacing, which also covers diffusion and n-well) between
+its tap and the union box of the instances. A ring can enclose another ring, as
+in the double ring of the sweep. Without `-name`, rings are named BLOCK_ring0,
+BLOCK_ring1 and so on. The command refuses an empty `-around`, an instance that
+the block lacks, an unknown `-type`, a name that a cell or instance already
+holds, and a ring that would overlap or come within its clearance of an instance
+it does not enclose. An instance that lies clear inside the hole is allowed.
+
+The ring holds no devices, so its SPICE view is an empty subcircuit of its net,
+and a block's own view need not place it. A ring with a gap still extracts as
+one net, so neither LVS nor extraction can tell it from a closed one. Every ring
+therefore writes a closure record, `build/<block>/rings/<ring>.ring`, a Tcl dict:
+
+    cell gr_two_ring block gr_two type ptap net VSS around {inp ld}
+
+## The ring check
+
+Each block commits the rings it needs apart from its drawing script, one line
+for each ring with its block and the instances it must enclose
+(`tests/cases/guardring.rings` for the sweep, `mag/<block>.rings` for a block):
+
+    gr_two_ring        gr_two      inp ld
+
+`tools/ringcheck LIST RINGS_DIR GDS_PATTERN` (Python with KLayout's module)
+holds the list against the records and the block's GDS, where the pattern may
+hold `{cell}` for the block's name. A ring passes when its record agrees with
+the list and its tap (under its implant, and its n-well for ntap), li1 and met1
+each form a closed loop whose hole holds the bounding boxes of the listed
+instances. Those boxes come from the GDS, which names each instance in the
+property that Magic writes, and never from the record, so a ring drawn around a
+stale box fails. The check prints one line for each ring and fails on a missing,
+extra or garbled record, no records at all, a missing or garbled list, a record
+whose ring cell or listed instance is absent from the GDS, and a missing or
+unreadable GDS. `make prims` runs it on every ring of the sweep.
+
+## mat::check
+
+`mat::check CELL` signs off one drawn cell from inside Magic. It writes the
+cell's GDS and a copy of its SPICE view to `build/check/CELL/` with a one-cell
+configuration, runs `signoff run` on it with `--only drc,lvs,pex` from the
+project root, prints the output and returns the verdict line. Because signoff
+reports every `--only` run as partial, a clean cell gives
+`SIGNOFF PARTIAL check_CELL (not signed off): 3 passed; ...` and a broken one
+`SIGNOFF FAIL`. `mat::check_report CELL` returns the status of each check of
+the last run. The command refuses a cell that Magic lacks, a cell without a
+SPICE view, and a check folder outside the project root. `make prims` runs it on
+the sweep block `gr_two` and fails unless its statuses equal the sweep's own.
+
 ## Measured on the sweep
 
 `make prims` draws 15 pair cases, 8 pass array cases, 11 mirror cases, 9
-capacitor arrays and 10 resistor arrays, and `signoff run signoff/prims.toml`
-passes DRC and LVS on all 53 and catches both planted faults. That run took 23 s
-on 8 cores and 102 CPU-seconds, 45 of them for DRC and LVS alone (measured with
-`/usr/bin/time` on this machine when the three arrays landed). The LDO's pass
-array (`mpo_ldo`) is extracted with wire resistance and simulated at the LDO's
-nine corners with its gate at 0.15 V, VIN 1.44 V and 5 mA. Its drop ranges from
-67.1 mV to 144.5 mV (sf_cold), against the 250 mV of the LDO's dropout row.
+capacitor arrays, 10 resistor arrays and 7 guard ring blocks with 8 rings, and
+`signoff run signoff/prims.toml` passes DRC and LVS on all 60 and catches all
+four planted faults (the two ring faults through `tools/ringcheck`). That run
+took 30 s on 8 cores and 111 CPU-seconds, 37 of them for DRC and LVS alone
+(measured with `/usr/bin/time` on this machine when the guard rings landed). The
+LDO's pass array (`mpo_ldo`) is extracted with wire resistance and simulated at
+the LDO's nine corners with its gate at 0.15 V, VIN 1.44 V and 5 mA. Its drop
+ranges from 67.1 mV to 144.5 mV (sf_cold), against the 250 mV of the LDO's
+dropout row.
 
 `make prims` also reads the extracted netlist of `mpo_ldo` with
 `tools/wireres.tcl`, which solves the resistor network of one net with every
