@@ -152,7 +152,8 @@ proc mat::check::run_folder {root cell} {
     return [file join $root build signoff check_$cell]
 }
 
-# Full path of a program on PATH, or {} when there is none
+# Full path of a program on PATH, or {} when there is none.  Tcl's own
+# auto_execok keeps its answers, so it would miss a PATH changed since.
 proc mat::check::program {name} {
     if {![info exists ::env(PATH)]} {
         return {}

@@ -180,13 +180,16 @@ exit 0}]
 test check-session-kept {the designer's edit cell is loaded back after the check} -body {
     check_cell chk_inp
     set previous [cellname list self]
-    load chk_bare -silent
+    if {[cellname list exists chk_kept] in {0 {}}} {
+        cellname create chk_kept
+    }
+    load chk_kept -silent
     set dir [check_standin {echo "SIGNOFF PARTIAL kept"}]
     check_with_path $dir:$::env(PATH) {mat::check chk_inp}
     set now [cellname list self]
     load $previous -silent
     set now
-} -result chk_bare
+} -result chk_kept
 
 # Reports
 test check-report-stale {a report from an earlier run is not read after a run that wrote none} -body {
