@@ -11,6 +11,13 @@ namespace eval mat {
     variable home [file dirname [file normalize [info script]]]
     variable build build
     variable block prims
+
+    # The kit's MOS generator centres a device on its origin, so it draws
+    # W and L only in whole steps of twice the grid
+    variable mos_step 0.01
+
+    # Refusals that check_mos holds for begin_cell, by command
+    variable held [dict create]
 }
 
 source [file join $mat::home rules.tcl]
@@ -96,14 +103,18 @@ proc mat::check_value {cmd opt kind value} {
             }
         }
         count {
-            if {![string is integer -strict $value] || $value < 1} {
-                error "$cmd: $opt must be a positive whole number, got '$value'"
+            set number [decimal $value]
+            if {$number eq {} || $number < 1} {
+                error "$cmd: $opt must be a positive whole number in decimal digits, got '$value'"
             }
+            set value $number
         }
         count0 {
-            if {![string is integer -strict $value] || $value < 0} {
-                error "$cmd: $opt must be a whole number of zero or more, got '$value'"
+            set number [decimal $value]
+            if {$number eq {}} {
+                error "$cmd: $opt must be a whole number of zero or more in decimal digits, got '$value'"
             }
+            set value $number
         }
         pattern {
             if {![regexp {^[A-Za-z]+$} $value]} {
@@ -113,14 +124,17 @@ proc mat::check_value {cmd opt kind value} {
         }
         counts {
             if {[catch {llength $value} n] || $n == 0} {
-                error "$cmd: $opt must be a list of positive whole numbers such as {1 4}, got '$value'"
+                error "$cmd: $opt must be a list of positive whole numbers in decimal digits such as {1 4}, got '$value'"
             }
+            set numbers {}
             foreach item $value {
-                if {![string is integer -strict $item] || $item < 1} {
-                    error "$cmd: $opt must be a list of positive whole numbers such as {1 4}, got '$value'"
+                set number [decimal $item]
+                if {$number eq {} || $number < 1} {
+                    error "$cmd: $opt must be a list of positive whole numbers in decimal digits such as {1 4}, got '$value'"
                 }
+                lappend numbers $number
             }
-            set value [lmap item $value {expr {int($item)}}]
+            set value $numbers
         }
         names {
             if {[catch {llength $value} n] || $n == 0} {
@@ -163,6 +177,19 @@ proc mat::check_value {cmd opt kind value} {
     return $value
 }
 
+# A whole number in plain decimal digits, or {} when the text is anything
+# else.  Leading zeros are dropped, because expr reads 010 as octal 8.
+proc mat::decimal {text} {
+    if {![regexp {^[0-9]+$} $text]} {
+        return {}
+    }
+    set text [string trimleft $text 0]
+    if {$text eq {}} {
+        return 0
+    }
+    return $text
+}
+
 # A number with an optional SPICE scale suffix, or {} when it is not one
 proc mat::si_value {text} {
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
@@ -182,8 +209,13 @@ proc mat::device_name {dev} {
     return $dev
 }
 
-# Kit device and size checks shared by the MOS primitives
+# Kit device and size checks shared by the MOS primitives.  A W off the
+# generator's step is held and refused by begin_cell, after the command's
+# own limits on W, so that the values the refusal names lie within them.
 proc mat::check_mos {cmd dev w l} {
+    variable mos_step
+    variable held
+    dict unset held $cmd
     if {[info commands ::sky130::sky130_fd_pr__${dev}_draw] eq {}} {
         error "$cmd: -dev $dev is not a device of the kit"
     }
@@ -197,7 +229,41 @@ proc mat::check_mos {cmd dev w l} {
     if {$l < $lmin - 1e-9} {
         error "$cmd: -l $l is below the kit minimum of $lmin um for $dev"
     }
+
+    # Whole steps of the generator
+    set step [u $mos_step]
+    if {[u $l] % $step} {
+        error "$cmd: -l $l is off the [fmt $mos_step] um step of the kit's device generator, [nearest_on_step -l $l $step $lmin {}]"
+    }
+    if {[u $w] % $step} {
+        dict set held $cmd "$cmd: -w $w is off the [fmt $mos_step] um step of the kit's device generator, [nearest_on_step -w $w $step $wmin {}]"
+    }
     return [list [snap_um $w] [snap_um $l]]
+}
+
+# The nearest values of an option on a step of the given grid units within
+# low and high (no upper limit when high is empty), both neighbours when
+# they are equally near, as the end of a refusal
+proc mat::nearest_on_step {opt value step low high} {
+    set units [u $value]
+    set below [expr {$units / $step * $step}]
+    set near {}
+    foreach candidate [list $below [expr {$below + $step}]] {
+        if {$candidate >= [u $low] && ($high eq {} || $candidate <= [u $high])} {
+            lappend near [list [expr {abs($candidate - $units)}] $candidate]
+        }
+    }
+    set best [lindex [lsort -integer -index 0 $near] 0 0]
+    set values {}
+    foreach entry $near {
+        if {[lindex $entry 0] == $best} {
+            lappend values [fmt [um [lindex $entry 1]]]
+        }
+    }
+    if {[llength $values] == 1} {
+        return "and the nearest $opt that works is [lindex $values 0] um"
+    }
+    return "and the nearest $opt values that work are [join $values { and }] um"
 }
 
 proc mat::polarity {dev} {
@@ -324,6 +390,12 @@ proc mat::tap_ring {pol x1 y1 x2 y2 tw} {
 
 # Start a new, empty cell for a primitive
 proc mat::begin_cell {cmd name} {
+    variable held
+    if {[dict exists $held $cmd]} {
+        set message [dict get $held $cmd]
+        dict unset held $cmd
+        error $message
+    }
     if {[cellname list exists $name] ne "0" && [cellname list exists $name] ne {}} {
         error "$cmd: a cell named $name exists already"
     }
@@ -359,10 +431,16 @@ proc mat::kit_cell {dev params} {
 proc mat::mos_cell {dev params} {
     set geom [mos_geometry [kit_cell $dev $params]]
 
-    # The gates read back must have the drawn W
+    # The gates read back must have the drawn W and L
     lassign [lindex [dict get $geom gates] 0] gx1 gy1 gx2 gy2
     if {$gy2 - $gy1 != [u [dict get $params w]]} {
-        error "mat: $cell reads back with gates [um [expr {$gy2 - $gy1}]] um wide, not [dict get $params w] um"
+        error "mat: the $dev cell [dict get $geom cell] reads back with gates [fmt [um [expr {$gy2 - $gy1}]]] um wide, not [dict get $params w] um"
+    }
+    foreach gate [dict get $geom gates] {
+        lassign $gate gx1 gy1 gx2 gy2
+        if {$gx2 - $gx1 != [u [dict get $params l]]} {
+            error "mat: the $dev cell [dict get $geom cell] reads back with gates [fmt [um [expr {$gx2 - $gx1}]]] um long, not [dict get $params l] um"
+        }
     }
     return $geom
 }

@@ -59,37 +59,121 @@ proc mat::passarray::min_width {} {
     return [expr {2 * $strap + [mat::rules::get m2.wide_space]}]
 }
 
-# Sizing before anything is drawn.  Refuses a current that the straps
-# cannot carry.  The finger pitch follows the kit generator's rule that
-# contacts sit gate_to_diffcont from a gate at least min_effl long.
-proc mat::passarray::plan {cmd dev w l nf imax} {
-    variable row_gap
-    variable stripe_pitch
+# Row width that holds one source and one drain stripe
+proc mat::passarray::stripe_room {} {
+    set grow2 [expr {2 * [mat::rules::get via2.metal_grow]}]
+    set slot [expr {max([mat::rules::get m3.width], [mat::rules::get via2.area] + $grow2) \
+        + [mat::rules::get m3.wide_space]}]
+    return [expr {2 * $slot}]
+}
+
+# Whether a row of k fingers holds both stripes and, past one finger,
+# stays within the row width that taps on both ends keep latch-up safe
+proc mat::passarray::row_fits {l k} {
     variable max_row
     set pitch [mat::rules::finger_pitch $l]
-    set col_w [mat::rules::generator column_m1]
-    set grow1 [expr {2 * [mat::rules::get via1.metal_grow]}]
-    set grow2 [expr {2 * [mat::rules::get via2.metal_grow]}]
-    set row_h [expr {$w + 1.3}]
-    set min_slot [expr {max([mat::rules::get m3.width], [mat::rules::get via2.area] + $grow2) \
-        + [mat::rules::get m3.wide_space]}]
+    if {$k > 1 && $k * $pitch > $max_row} {
+        return 0
+    }
+    return [expr {$k * $pitch + [mat::rules::generator column_m1] >= [stripe_room]}]
+}
 
-    # Fingers per row: the divisor of nf that gives the squarest array
-    # within the row width that taps on both ends keep latch-up safe
+# Fingers per row: the divisor of nf that fits a row and gives the
+# squarest array, or nothing when no divisor fits
+proc mat::passarray::row_fingers {w l nf} {
+    variable row_gap
+    set pitch [mat::rules::finger_pitch $l]
+    set row_h [expr {$w + 1.3}]
     set best {}
     for {set k 1} {$k <= $nf} {incr k} {
-        if {$nf % $k || ($k > 1 && $k * $pitch > $max_row)} continue
-        if {$k * $pitch + $col_w < 2 * $min_slot} continue
+        if {$nf % $k || ![row_fits $l $k]} continue
         set rows [expr {$nf / $k}]
         set score [expr {abs(log(($k * $pitch + 1.0) / ($rows * ($row_h + $row_gap))))}]
         if {$best eq {} || $score < [lindex $best 1]} {
             set best [list $k $score]
         }
     }
-    if {$best eq {}} {
-        error "$cmd: -nf $nf gives no row of fingers wide enough for a source and a drain stripe ([mat::fmt [expr {2 * $min_slot}]] um)"
+    return [lindex $best 0]
+}
+
+# Whether plan accepts nf fingers.  Only the refusals of plan count as a
+# no, so a missing rule still fails loudly.
+proc mat::passarray::accepts {cmd dev w l nf imax} {
+    if {[row_fingers $w $l $nf] eq {}} {
+        return 0
     }
-    set k [lindex $best 0]
+    if {[catch {plan $cmd $dev $w $l $nf $imax} message options]} {
+        if {![string match "$cmd: *" $message]} {
+            return -options $options $message
+        }
+        return 0
+    }
+    return 1
+}
+
+# Refusal of a count with no divisor that fits a row, naming the nearest
+# counts on either side that plan accepts.  The upward search stops at
+# twice the count to stay finite when no count carries the current.
+proc mat::passarray::no_arrangement {cmd dev w l nf imax} {
+    variable max_row
+    set fits {}
+    for {set k 1} {$k <= $nf} {incr k} {
+        if {[row_fits $l $k]} {
+            lappend fits $k
+        }
+    }
+    set message "$cmd: -nf $nf gives no usable row arrangement, as no divisor of $nf\
+        gives a row of [lindex $fits 0] to [lindex $fits end] fingers (wide enough for a\
+        source and a drain stripe and at most [mat::fmt $max_row] um long)"
+
+    set below {}
+    for {set n [expr {$nf - 1}]} {$n >= 1 && $below eq {}} {incr n -1} {
+        if {[accepts $cmd $dev $w $l $n $imax]} {
+            set below $n
+        }
+    }
+    set above {}
+    for {set n [expr {$nf + 1}]} {$n <= 2 * $nf && $above eq {}} {incr n} {
+        if {[accepts $cmd $dev $w $l $n $imax]} {
+            set above $n
+        }
+    }
+
+    set where "at this -w, -l and -imax"
+    if {$below ne {} && $above ne {}} {
+        append message ". The nearest counts that draw $where are -nf $below and -nf $above"
+    } elseif {$above ne {}} {
+        append message ". The nearest count that draws $where is -nf $above, as no smaller count does"
+    } elseif {$below ne {}} {
+        append message ". The nearest count that draws $where is -nf $below,\
+            as no larger count up to [expr {2 * $nf}] does"
+    } else {
+        append message ". No count from 1 to [expr {2 * $nf}] draws $where"
+    }
+    return $message
+}
+
+# Sizing before anything is drawn.  Refuses a finger count that no row
+# arrangement fits and a current that the straps cannot carry.  The finger
+# pitch follows the kit generator's rule that contacts sit
+# gate_to_diffcont from a gate at least min_effl long.
+proc mat::passarray::plan {cmd dev w l nf imax} {
+    variable stripe_pitch
+    set pitch [mat::rules::finger_pitch $l]
+    set col_w [mat::rules::generator column_m1]
+    set grow1 [expr {2 * [mat::rules::get via1.metal_grow]}]
+    set grow2 [expr {2 * [mat::rules::get via2.metal_grow]}]
+
+    # Fingers per row.  Stripe width is the cause only when even a single
+    # row of every finger is too narrow.
+    set k [row_fingers $w $l $nf]
+    if {$k eq {}} {
+        set room [stripe_room]
+        if {$nf * $pitch + $col_w < $room} {
+            error "$cmd: -nf $nf gives no row of fingers wide enough for a source and a drain stripe ([mat::fmt $room] um)"
+        }
+        error [no_arrangement $cmd $dev $w $l $nf $imax]
+    }
     set rows [expr {$nf / $k}]
 
     # EM limits, derated to 125 C, in mA

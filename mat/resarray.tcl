@@ -4,6 +4,8 @@
 # more than one odd count has every segment split in two.  The segments of a
 # resistor are joined head to head on its own metal2 track above and below
 # the row, and a ptap ring around the array is the substrate terminal B.
+# Values are worked out from the kit's combined model library, which
+# sign-off simulates with.
 
 namespace eval mat::resarray {
     # Poly resistors that this array draws
@@ -17,8 +19,24 @@ namespace eval mat::resarray {
     variable ring_clear 0.50
     variable tap_width 0.41
 
-    # Model figures already read, by width-specific device
-    variable figures [dict create]
+    # Model library of sign-off, and the corner and temperature of values
+    variable library_path {libs.tech combined sky130.lib.spice}
+    variable corner tt
+    variable temperature 27.0
+
+    # The library as read, its global parameters as evaluated, and segment
+    # resistances by device and length
+    variable library {}
+    variable globals [dict create]
+    variable pending {}
+    variable resistances [dict create]
+
+    # SPICE functions of model expressions and the Tcl functions for them
+    variable functions {
+        max max min min abs abs sqrt sqrt exp exp log log ln log pow pow
+        tanh tanh floor floor ceil ceil int int
+        agauss nominal gauss nominal aunif nominal unif nominal
+    }
 }
 
 proc mat::resarray {args} {
@@ -65,7 +83,7 @@ proc mat::resarray {args} {
     set lseg [dict get $plan l]
     set values {}
     foreach n [dict get $plan segments] {
-        lappend values [resarray::value $model $w $lseg $n]
+        lappend values [resarray::value $model $lseg $n]
     }
 
     begin_cell $cmd $name
@@ -148,90 +166,398 @@ proc mat::resarray::plan {cmd units l lmin} {
     return [dict create split $split segments $counts l $lseg order $order]
 }
 
-# Nominal resistance of n segments at the typical corner, from the body and
-# head figures of the kit's ngspice model, which is what simulation uses
-proc mat::resarray::value {model w l n} {
-    lassign [figures $model $w] sheet head
-    return [expr {round($n * ($l * $sheet + $head) * 10.0) / 10.0}]
+# Nominal resistance of n segments at the typical corner and 27 C, as the
+# model library of sign-off gives it at zero bias
+proc mat::resarray::value {model l n} {
+    return [expr {round($n * [segment_ohm $model $l] * 10.0) / 10.0}]
 }
 
-# Body resistance per micron of length and head resistance of one segment,
-# read from the model that the kit's ngspice library includes.  The random
-# terms (rbody_var, rend_var, res_match) are zero at the typical corner.
-proc mat::resarray::figures {model w} {
-    variable figures
-    if {[dict exists $figures $model]} {
-        return [dict get $figures $model]
-    }
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "mat::resarray: PDK_ROOT is not set, so the resistor models cannot be read"
-    }
-    set lib [file join $::env(PDK_ROOT) sky130A libs.tech ngspice sky130_fd_pr__model__linear.model.spice]
-    set text [mat::read_text $lib]
-    set files {}
-    foreach {all path} [regexp -all -inline -line {^\.include\s+"([^"]+)"} $text] {
-        lappend files [file normalize [file join [file dirname $lib] $path]]
-    }
-
-    # The width-specific model may hand its body and head to a shared one
-    set body [subckt_text $files sky130_fd_pr__$model]
-    set params [dict create w $w]
-    if {[regexp -line {^[Xx]\S*\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__\S+__base)\s} $body -> base]} {
-        set body [subckt_text $files $base]
-    }
-    foreach name {rsheet rcon} {
-        if {![regexp "(?:^|\\s)$name\\s*=\\s*(\\S+|\\{\[^\}\]*\\})" $body -> value]} {
-            error "mat::resarray: the model of $model gives no $name"
+proc mat::resarray::segment_ohm {model l} {
+    variable resistances
+    set key [list $model [mat::fmt $l]]
+    if {![dict exists $resistances $key]} {
+        set ohm [resistance $model sky130_fd_pr__$model [dict create l $l]]
+        if {$ohm eq {} || $ohm <= 0} {
+            error "mat::resarray: the model of $model gives no resistance between its first two pins"
         }
-        dict set params $name [model_expr $model $value $params]
+        dict set resistances $key $ohm
     }
-    if {![regexp {(?:^|\s)rbody\s*=\s*\{([^\}]*)\}} $body -> rbody]} {
-        error "mat::resarray: the model of $model gives no rbody"
-    }
-    dict set params l 1.0
-    dict set params rbody_var 0.0
-    dict set params res_match 0.0
-    set sheet [model_expr $model $rbody $params]
-    set head [dict get $params rcon]
-    if {$sheet <= 0 || $head <= 0} {
-        error "mat::resarray: the model of $model gives a body of $sheet ohm/um and a head of $head ohm"
-    }
-    dict set figures $model [list $sheet $head]
-    return [list $sheet $head]
+    return [dict get $resistances $key]
 }
 
-proc mat::resarray::subckt_text {files name} {
-    foreach path $files {
-        if {[file tail $path] ne "$name.model.spice"} continue
-        set text [mat::read_text $path]
-        if {[regexp -line -indices "^\\.subckt\\s+$name\\s" $text at]} {
-            set from [lindex $at 0]
-            set to [string first "\n.ends" $text $from]
-            if {$to > $from} {
-                return [string range $text $from $to]
+# Global parameters, models and subcircuits of the sign-off library at its
+# corner, read once
+proc mat::resarray::library {} {
+    variable library
+    variable library_path
+    variable corner
+    if {$library eq {}} {
+        if {![info exists ::env(PDK_ROOT)]} {
+            error "mat::resarray: PDK_ROOT is not set, so the resistor models cannot be read"
+        }
+        set library [read_library [file join $::env(PDK_ROOT) sky130A {*}$library_path] $corner]
+    }
+    return $library
+}
+
+proc mat::resarray::read_library {path corner} {
+    set lines [split [mat::read_text $path] \n]
+    set from [lsearch -regexp $lines "(?i)^\\.lib\\s+$corner\\s*\$"]
+    set to [lsearch -start [expr {$from + 1}] -regexp $lines {(?i)^\.endl}]
+    if {$from < 0 || $to < 0} {
+        error "mat::resarray: $path holds no section $corner"
+    }
+    set found [dict create params {} models {} subckts {}]
+    read_spice found [join [lrange $lines $from+1 $to-1] \n] [file dirname $path]
+    return $found
+}
+
+# Statements of one file, following its includes in place
+proc mat::resarray::read_spice {foundVar text dir} {
+    upvar 1 $foundVar found
+    set depth 0
+    foreach line [spice_lines $text] {
+        if {$depth == 0 && [regexp -nocase {^\.inc(?:lude)?\s+"?([^"\s]+)"?} $line -> file]} {
+            set path [file normalize [file join $dir $file]]
+            read_spice found [mat::read_text $path] [file dirname $path]
+            continue
+        }
+        set line [string tolower $line]
+        set word [lindex [regexp -inline {^\S+} $line] 0]
+
+        # Subcircuits by name, each with its pins, defaults and body
+        if {$depth > 0} {
+            if {$word eq ".subckt"} {
+                incr depth
+            } elseif {$word eq ".ends"} {
+                incr depth -1
+            }
+            if {$depth > 0} {
+                lappend body $line
+            } else {
+                dict set found subckts $name [dict create pins $pins defaults $defaults body $body]
+            }
+            continue
+        }
+        switch -- $word {
+            .subckt {
+                lassign [assignments [string range $line 7 end]] head defaults
+                set words [lsearch -all -inline -not [regexp -all -inline {\S+} $head] params:]
+                set pins [lassign $words name]
+                set body {}
+                set depth 1
+            }
+            .param {
+                lassign [assignments [string range $line 6 end]] head pairs
+                foreach {key value} $pairs {
+                    dict set found params $key $value
+                }
+            }
+            .model {
+                dict set found models {*}[model_card $line]
             }
         }
     }
-    error "mat::resarray: the kit's ngspice library holds no subcircuit $name"
+    if {$depth > 0} {
+        error "mat::resarray: the subcircuit $name in $dir has no .ends"
+    }
 }
 
-# A model parameter: a number, or an expression in braces over known names
+# Logical lines of SPICE text, without comments and with continuations joined
+proc mat::resarray::spice_lines {text} {
+    set lines {}
+    set line {}
+    foreach raw [split $text \n] {
+        set raw [string trim $raw]
+        if {$raw eq {} || [string index $raw 0] eq "*"} continue
+        regsub {\s*(?:;|\$\s|//).*$} $raw {} raw
+        if {[string index $raw 0] eq "+"} {
+            append line " " [string range $raw 1 end]
+            continue
+        }
+        if {$line ne {}} {
+            lappend lines $line
+        }
+        set line $raw
+    }
+    if {$line ne {}} {
+        lappend lines $line
+    }
+    return $lines
+}
+
+# Name of a .model line, then its type and parameter text
+proc mat::resarray::model_card {line} {
+    if {![regexp {^\.model\s+(\S+)\s+(\w+)(.*)$} $line -> key type text]} {
+        error "mat::resarray: cannot read '$line' in the model library"
+    }
+    set text [string trim $text]
+    if {[string index $text 0] eq "(" && [string index $text end] eq ")"} {
+        set text [string range $text 1 end-1]
+    }
+    return [list $key [list $type $text]]
+}
+
+# Text before the first "name = value" of a line, then each name and value.
+# A value runs up to the next name that is followed by "=" outside brackets.
+proc mat::resarray::assignments {text} {
+    set starts {}
+    set depth 0
+    set scanned 0
+    foreach {whole key} [regexp -all -indices -inline {(?:^|\s)([A-Za-z_]\w*)\s*=(?!=)} $text] {
+        set at [lindex $key 0]
+        foreach c [split [string range $text $scanned $at-1] {}] {
+            switch -- $c {
+                "\{" - "(" { incr depth }
+                "\}" - ")" { incr depth -1 }
+            }
+        }
+        set scanned $at
+        if {$depth == 0} {
+            lappend starts [list $at [lindex $key 1] [lindex $whole 1]]
+        }
+    }
+    if {$starts eq {}} {
+        return [list [string trim $text] {}]
+    }
+    set pairs {}
+    foreach start $starts next [lrange $starts 1 end] {
+        lassign $start at last equals
+        set end [expr {$next eq {} ? [string length $text] : [lindex $next 0]}]
+        lappend pairs [string range $text $at $last] [string trim [string range $text $equals+1 $end-1]]
+    }
+    return [list [string trim [string range $text 0 [lindex $starts 0 0]-1]] $pairs]
+}
+
+proc mat::resarray::subckt {name} {
+    set found [dict get [library] subckts]
+    if {![dict exists $found $name]} {
+        error "mat::resarray: the model library holds no subcircuit $name"
+    }
+    return [dict get $found $name]
+}
+
+# A global parameter of the library, evaluated once
+proc mat::resarray::global_param {model key} {
+    variable globals
+    variable pending
+    if {[dict exists $globals $key]} {
+        return [dict get $globals $key]
+    }
+    if {$key in $pending} {
+        error "mat::resarray: the library parameter $key refers to itself"
+    }
+    lappend pending $key
+    set code [catch {model_expr $model [dict get [library] params $key] {}} value]
+    set pending [lrange $pending 0 end-1]
+    if {$code} {
+        return -code error $value
+    }
+    dict set globals $key $value
+    return $value
+}
+
+# A model expression at zero bias.  Node voltages and branch currents count
+# as 0, a random function gives its nominal first argument, and a name is
+# looked up in params and then among the library's global parameters.
 proc mat::resarray::model_expr {model text params} {
-    set text [string trim $text "{} "]
+    variable functions
+    set given [string trim $text "{} "]
+    set text [string tolower [string map {"\{" ( "\}" ) ' " " "\"" " "} $text]]
+    regsub -all {\m[vi]\s*\([^()]*\)} $text {(0.0)} text
+    set tokens [regexp -all -inline {(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?[a-z]*|[a-z_]\w*|\*\*|\S} $text]
     set out {}
-    foreach token [regexp -all -inline {\d*\.?\d+(?:[eE][-+]?\d+)?|[A-Za-z_]\w*|[^\w.]+|.} $text] {
-        if {[regexp {^[A-Za-z_]} $token]} {
-            if {![dict exists $params $token]} {
+    set i 0
+    foreach token $tokens {
+        incr i
+        if {[regexp {^(\d+\.?\d*|\.\d+)(e[-+]?\d+)?([a-z]*)$} $token -> mantissa exponent suffix]} {
+            set token [expr {double("$mantissa$exponent") * [scale $suffix]}]
+        } elseif {[regexp {^[a-z_]} $token]} {
+            if {[lindex $tokens $i] eq "("} {
+                if {![dict exists $functions $token]} {
+                    error "mat::resarray: the model of $model uses the function $token, which is not read"
+                }
+                set token [dict get $functions $token]
+            } elseif {[dict exists $params $token]} {
+                set token ([dict get $params $token])
+            } elseif {[dict exists [library] params $token]} {
+                set token ([global_param $model $token])
+            } else {
                 error "mat::resarray: the model of $model uses $token, which is not read"
             }
-            set token ([dict get $params $token])
+        } elseif {$token eq "^"} {
+            set token **
         }
         append out $token
     }
-    if {![regexp {^[-+*/(). 0-9eE]+$} $out] || [catch {expr "double($out)"} value]} {
-        error "mat::resarray: cannot evaluate '$text' in the model of $model"
+    if {![regexp {^[-+*/(),?:<>=!&|. 0-9a-z_]+$} $out] || [catch {expr "double($out)"} value]} {
+        error "mat::resarray: cannot evaluate '$given' in the model of $model"
     }
     return $value
+}
+
+proc mat::resarray::scale {suffix} {
+    foreach {prefix factor} {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} {
+        if {[string match $prefix* $suffix]} {
+            return $factor
+        }
+    }
+    return 1.0
+}
+
+# The nominal value of a random function, found by expr from this namespace
+namespace eval mat::resarray::tcl::mathfunc {}
+proc mat::resarray::tcl::mathfunc::nominal {args} {
+    return [lindex $args 0]
+}
+
+# Resistance between the first two pins of a subcircuit at zero bias, or {}
+# when no resistor joins them.  Its resistors must form one series chain
+# between those pins, as in every poly resistor of the kit.
+proc mat::resarray::resistance {model name given} {
+    set sub [subckt $name]
+    set body [dict get $sub body]
+    if {[lsearch -regexp $body {^[rx]}] < 0} {
+        return {}
+    }
+
+    # Defaults, the values given, then the .param lines in order
+    set params $given
+    foreach {key text} [dict get $sub defaults] {
+        if {![dict exists $params $key]} {
+            dict set params $key [model_expr $model $text $params]
+        }
+    }
+    set models [dict get [library] models]
+    foreach line $body {
+        if {[string match .param* $line]} {
+            foreach {key text} [lindex [assignments [string range $line 6 end]] 1] {
+                dict set params $key [model_expr $model $text $params]
+            }
+        } elseif {[string match .model* $line]} {
+            dict set models {*}[model_card $line]
+        }
+    }
+
+    # Resistors as {node node ohm}
+    set elements {}
+    foreach line $body {
+        set kind [string index $line 0]
+        if {$kind in {. c d}} continue
+        lassign [assignments $line] head pairs
+        set words [regexp -all -inline {\S+} $head]
+        set count 1.0
+        if {[dict exists $pairs m]} {
+            set count [model_expr $model [dict get $pairs m] $params]
+        }
+        switch -- $kind {
+            x {
+                set inner [lindex $words end]
+                set nodes [lrange $words 1 end-1]
+                if {[llength $nodes] != [llength [dict get [subckt $inner] pins]]} {
+                    error "mat::resarray: $name connects [llength $nodes] nodes to $inner"
+                }
+                set values [dict create]
+                foreach {key text} $pairs {
+                    if {$key ne "m"} {
+                        dict set values $key [model_expr $model $text $params]
+                    }
+                }
+                set ohm [resistance $model $inner $values]
+                if {$ohm ne {}} {
+                    lappend elements [list {*}[lrange $nodes 0 1] [expr {$ohm / $count}]]
+                }
+            }
+            r {
+                set ohm [resistor $model $name $line $params $models]
+                lappend elements [list {*}[lrange $words 1 2] [expr {$ohm / $count}]]
+            }
+            default {
+                error "mat::resarray: $name holds '$line', which is not read"
+            }
+        }
+    }
+    return [series $name $elements [lindex [dict get $sub pins] 0] [lindex [dict get $sub pins] 1]]
+}
+
+# One resistor line at the library's temperature.  ngspice turns a resistor
+# whose value reads a node voltage into a B source, which keeps only the
+# instance's tc1 and tc2 against 27 C and drops those of its model, so such
+# a resistor gets the same treatment here.
+proc mat::resarray::resistor {model name line params models} {
+    variable temperature
+    lassign [assignments $line] head pairs
+    set words [regexp -all -inline {\S+} $head]
+    set rest [lrange $words 3 end]
+    set card {}
+    if {[llength $rest] == 1 && [regexp {^[a-z_]} $rest]} {
+        if {![dict exists $models $rest] || [lindex [dict get $models $rest] 0] ne "r"} {
+            error "mat::resarray: $name uses the resistor model $rest, which the library lacks"
+        }
+        set card [lindex [assignments [lindex [dict get $models $rest] 1]] 1]
+        foreach key [dict keys $card] {
+            if {$key ni {rsh tc1 tc2 tnom}} {
+                error "mat::resarray: the resistor model $rest of $name gives $key, which is not read"
+            }
+        }
+    }
+    if {[dict exists $pairs r]} {
+        set text [dict get $pairs r]
+    } elseif {$rest ne {} && $card eq {}} {
+        set text [join $rest]
+    } elseif {[dict exists $card rsh] && [dict exists $pairs w] && [dict exists $pairs l]} {
+        set text "([dict get $card rsh])*([dict get $pairs l])/([dict get $pairs w])"
+    } else {
+        error "mat::resarray: the resistor [lindex $words 0] of $name has no value"
+    }
+    set ohm [model_expr $model $text $params]
+
+    # Temperature coefficients of the instance, else of its model
+    set terms [dict create tc1 0.0 tc2 0.0 tnom 27.0]
+    if {![regexp {\m[vi]\s*\(} $text]} {
+        dict for {key value} $card {
+            if {$key ne "rsh"} {
+                dict set terms $key [model_expr $model $value $params]
+            }
+        }
+    }
+    foreach key {tc1 tc2} {
+        if {[dict exists $pairs $key]} {
+            dict set terms $key [model_expr $model [dict get $pairs $key] $params]
+        }
+    }
+    set dt [expr {$temperature - [dict get $terms tnom]}]
+    return [expr {$ohm * (1 + [dict get $terms tc1] * $dt + [dict get $terms tc2] * $dt * $dt)}]
+}
+
+# Sum of resistors that run in one chain from pin to pin
+proc mat::resarray::series {name elements from to} {
+    if {$elements eq {}} {
+        return {}
+    }
+    set node $from
+    set total 0.0
+    while {$node ne $to} {
+        set hits {}
+        set i 0
+        foreach element $elements {
+            if {$node in [lrange $element 0 1]} {
+                lappend hits $i
+            }
+            incr i
+        }
+        if {[llength $hits] != 1} {
+            break
+        }
+        lassign [lindex $elements $hits] a b ohm
+        set node [expr {$a eq $node ? $b : $a}]
+        set total [expr {$total + $ohm}]
+        set elements [lreplace $elements $hits $hits]
+    }
+    if {$node ne $to || $elements ne {}} {
+        error "mat::resarray: the resistors of $name do not form one chain from $from to $to"
+    }
+    return $total
 }
 
 proc mat::resarray::draw {name model w plan dummies note} {

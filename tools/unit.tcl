@@ -56,10 +56,18 @@ if {[catch {
     set f [open $log]
     set text [read $f]
     close $f
-    set failures [regexp -all -inline -line {^==== (\S+) .*FAILED$} $text]
+    # A failure report opens with the name and description and closes with
+    # the name alone, so only the closing lines are counted
+    set failures [regexp -all -inline -line {^==== (\S+) FAILED$} $text]
+    if {[llength $failures] / 2 != $failed} {
+        puts "tcltest counted $failed failures, but its log reports [expr {[llength $failures] / 2}]"
+        finish 1
+    }
     set fails {}
     foreach {all name} $failures {
-        lappend fails $name
+        if {$name ni $fails} {
+            lappend fails $name
+        }
     }
     set unlisted {}
     foreach name $fails {

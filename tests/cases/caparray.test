@@ -149,30 +149,78 @@ proc cap_balance {result} {
     return $out
 }
 
-# Hand value of n units from the figures of the kit's ngspice model at tt.
-# The model takes the area and perimeter capacitance of the plate after
-# shifting each side by the metal's dw and tolerance, so we read those
-# figures from the same files that the tt library includes.
+# Texts of a section of a model library and of every file it includes
+proc cap_section {path section} {
+    set lines [split [cap_read $path] \n]
+    set from [lsearch -regexp $lines "^\\.lib\\s+$section\\s*\$"]
+    set to [lsearch -start [expr {$from + 1}] -regexp $lines {^\.endl}]
+    if {$from < 0 || $to < 0} {
+        error "cap_hand: $path holds no section $section"
+    }
+    set texts [list [join [lrange $lines $from+1 $to-1] \n]]
+    cap_includes texts [lindex $texts 0] [file dirname $path]
+    return $texts
+}
+
+proc cap_includes {textsVar text dir} {
+    upvar 1 $textsVar texts
+    foreach {all file} [regexp -all -inline -line -nocase {^\.include\s+"?([^"\s]+)"?} $text] {
+        set path [file normalize [file join $dir $file]]
+        set inner [cap_read $path]
+        lappend texts $inner
+        cap_includes texts $inner [file dirname $path]
+    }
+}
+
+# Hand value of n units from the combined library at tt.  Its MIM model
+# widens both sides of the plate by sw_cap_mim_dw and takes sw_cap_mim_ca
+# per area, with no perimeter term, so the camimc and cpmimc that the tt
+# section also defines are not used.  Every figure must be defined exactly
+# once in the files of the section, so it is the one ngspice applies.
 proc cap_hand {dev w l n} {
-    set root [file join $::env(PDK_ROOT) sky130A libs.tech ngspice]
-    set metal [dict get {cap_mim_m3_1 m3 cap_mim_m3_2 m4} $dev]
-    set lin [cap_read [file join $root r+c res_typical__cap_typical__lin.spice]]
-    set typ [cap_read [file join $root r+c res_typical__cap_typical.spice]]
-    set rc [cap_read [file join $root sky130_fd_pr__model__r+c.model.spice]]
-    set model [cap_read [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_pr spice sky130_fd_pr__$dev.model.spice]]
+    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set texts [cap_section $lib tt]
+    set section [lindex $texts 0]
+    set all [join $texts \n]
     set number {([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)}
-    if {![regexp "camimc\\s*=\\s*$number" $lin -> area]
-            || ![regexp "cpmimc\\s*=\\s*$number" $lin -> perimeter]
-            || ![regexp "tol_$metal\\s*=\\s*$number" $typ -> tol]
-            || ![regexp "\\m${metal}_dw\\s*=\\s*${number}u" $rc -> dw]} {
-        error "cap_hand: the kit's tt figures for $dev cannot be read"
+
+    # Corner switches of the section
+    foreach {name want} {mc_pr_switch 0 mc_mm_switch 0} {
+        if {![regexp -nocase -line "^\\.param\\s+$name\\s*=\\s*$number\\s*\$" $section -> value] || $value != $want} {
+            error "cap_hand: the tt section of $lib does not set $name to $want"
+        }
     }
-    if {![string match "*camimc*(wc)*(lc)*" $model] || ![string match "*cpmimc*((wc)+(lc))*2*" $model]} {
-        error "cap_hand: the kit's $dev model no longer takes area and perimeter capacitance"
+    if {![regexp -nocase -line "^\\.param\\s+corner_factor\\s*=\\s*$number\\s*\$" $section -> corner]} {
+        error "cap_hand: the tt section of $lib gives no corner_factor"
     }
-    set wc [expr {$w + $dw + $tol * 1e6}]
-    set lc [expr {$l + $dw + $tol * 1e6}]
-    return [expr {$n * ($area * $wc * $lc + $perimeter * 2 * ($wc + $lc))}]
+
+    # Nominal area capacitance and edge growth
+    foreach name {sw_cap_mim_ca sw_cap_mim_dw} {
+        set pattern "^\\.param\\s+$name\\s*=\\s*\\{$number\\s*\\+\\s*corner_factor\\s*\\*\\s*$number\\s*\\}"
+        if {[regexp -all -nocase -line "^\\.param\\s+$name\\s*=" $all] != 1
+                || ![regexp -nocase -line $pattern $all -> base shift]} {
+            error "cap_hand: the combined library does not define $name once as a nominal value and a corner shift"
+        }
+        set $name [expr {$base + $corner * $shift}]
+    }
+
+    # The model must still take exactly that area
+    set starts [regexp -all -inline -nocase -line "^\\.subckt\\s+sky130_fd_pr__$dev\\s.*\$" $all]
+    if {[llength $starts] != 1} {
+        error "cap_hand: the combined library defines sky130_fd_pr__$dev [llength $starts] times"
+    }
+    set from [string first [lindex $starts 0] $all]
+    set body [string tolower [regsub -all {\s} [string range $all $from [string first .ends $all $from]] {}]]
+    set parts [list "wc=\{w+sw_cap_mim_dw*1e6\}" "lc=\{l+sw_cap_mim_dw*1e6\}" \
+        "carea=\{sw_cap_mim_ca*wc*lc*(1+" "c1c0c1c=\{carea\}"]
+    foreach part $parts {
+        if {[string first $part $body] < 0} {
+            error "cap_hand: the combined model of $dev no longer reads '$part'"
+        }
+    }
+    set wc [expr {$w + $sw_cap_mim_dw * 1e6}]
+    set lc [expr {$l + $sw_cap_mim_dw * 1e6}]
+    return [expr {$n * $sw_cap_mim_ca * $wc * $lc}]
 }
 
 # Capacitance at one port of the SPICE view with every other port grounded,
@@ -192,7 +240,7 @@ proc cap_simulate {result port {program ngspice}} {
     }]
     set f [open [file join $dir deck.sp] w]
     puts $f "* $cell, capacitance at $port"
-    puts $f ".lib [file join $::env(PDK_ROOT) sky130A libs.tech ngspice sky130.lib.spice] tt"
+    puts $f ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt"
     puts $f ".include [dict get $result spice]"
     puts $f "X1 [join $nodes] $cell"
     puts $f "I1 0 p dc 0 ac 1"
@@ -465,6 +513,10 @@ test caparray-hand-missing {the hand check fails when ngspice is missing} -body 
     set r [mat::caparray -name ch2 -dev cap_mim_m3_1 -units {2 1}]
     cap_simulate $r TOP0 nokit_ngspice
 } -returnCodes error -match glob -result {*nokit_ngspice is not installed*}
+
+test caparray-hand-section {a library without the corner fails the hand check} -body {
+    cap_section [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] nokit
+} -returnCodes error -match glob -result {*holds no section nokit*}
 
 test caparray-hand-garbled {output without a capacitance fails the hand check} -body {
     cap_parse "Error: no such vector c\ncapacitance nan-ish"

@@ -18,3 +18,6 @@ case mat::mirror -name mir_ldo_p -dev pfet_01v8 -ratio {1 8} -l 2 -w 4 -centroid
 
 # The widest unit that the taps keep within the latch-up distance
 case mat::mirror -name mir_wide -dev pfet_01v8 -ratio {2 2} -l 0.5 -w 12.7 -centroid
+
+# Odd counts whose half-width finger lands on the generator's 0.01 um step
+case mat::mirror -name mir_half_step -dev nfet_01v8 -ratio {7 1} -l 2.06 -w 6.84 -centroid

@@ -96,11 +96,124 @@ test mirror-split-row {odd counts in one row are not split} -body {
     dict get [mat::mirror {*}[mirror_args ms5 -ratio {1 4} -w 0.84]] split
 } -result 0
 
+test mirror-step-n {odd counts whose half-width NMOS finger is off the generator's step are refused by -w} -body {
+    mat::mirror -name mt1 -dev nfet_01v8 -ratio {7 1} -l 2.06 -w 6.83 -centroid
+} -returnCodes error -result {mat::mirror: -ratio {7 1} has odd counts, so each unit would split into two fingers of 3.415 um, which is off the 0.01 um step of the kit's device generator, and the nearest -w values that work are 6.82 and 6.84 um}
+
+test mirror-step-p {odd counts whose half-width PMOS finger is off the generator's step are refused by -w} -body {
+    mat::mirror -name mt2 -dev pfet_01v8 -ratio {1 3} -l 1 -w 2.51 -centroid
+} -returnCodes error -match glob -result {*-ratio {1 3} has odd counts*two fingers of 1.255 um*off the 0.01 um step*nearest -w values that work are 2.5 and 2.52 um}
+
+test mirror-step-plvt {three low-threshold PMOS devices with odd counts are refused the same way} -body {
+    mat::mirror -name mt3 -dev pfet_01v8_lvt -ratio {3 5 1} -l 0.35 -w 1.23 -centroid
+} -returnCodes error -match glob -result {*-ratio {3 5 1} has odd counts*two fingers of 0.615 um*nearest -w values that work are 1.22 and 1.24 um}
+
+test mirror-step-grid {a half width off the grid names the one nearest -w that works} -body {
+    mat::mirror {*}[mirror_args mt4 -ratio {1 4} -w 1.005 -centroid]
+} -returnCodes error -match glob -result {*-ratio {1 4} has odd counts*off the 0.005 um grid, and the nearest -w that works is 1 um}
+
+test mirror-step-row {a whole-width finger off the generator's step is refused in one row} -body {
+    mat::mirror {*}[mirror_args mt5 -ratio {1 4} -w 1.005]
+} -returnCodes error -result {mat::mirror: -w 1.005 is off the 0.01 um step of the kit's device generator, and the nearest -w values that work are 1 and 1.01 um}
+
+test mirror-step-even {a whole-width finger off the generator's step is refused on two rows} -body {
+    mat::mirror {*}[mirror_args mt6 -dev pfet_01v8 -ratio {2 4} -w 1.005 -centroid]
+} -returnCodes error -match glob -result {*-w 1.005 is off the 0.01 um step*nearest -w values that work are 1 and 1.01 um}
+
+test mirror-step-nothing-drawn {no mirror or unit cell is left after a refusal for the step} -body {
+    set before [lsort [cellname list allcells]]
+    catch {mat::mirror -name mt7 -dev nfet_01v8 -ratio {7 1} -l 2.06 -w 6.83 -centroid}
+    catch {mat::mirror -name mt8 -dev pfet_01v8 -ratio {1 3} -l 1 -w 1.005}
+    list [mirror_drawn mt7] [mirror_drawn mt8] [expr {[lsort [cellname list allcells]] eq $before}]
+} -result {0 0 1}
+
+test mirror-step-n-inside {odd counts whose half-width NMOS finger is on the step are drawn} -body {
+    set r [mat::mirror -name mt9 -dev nfet_01v8 -ratio {7 1} -l 2.06 -w 6.84 -centroid]
+    set text [mirror_text $r]
+    list [dict get $r split] [dict get $r finger_w] [mat::centroid_mismatch $r] \
+        [regexp {XM0 D0 G S B sky130_fd_pr__nfet_01v8 w=3.42 l=2.06 m=14\n} $text] \
+        [regexp {XM1 D1 G S B sky130_fd_pr__nfet_01v8 w=3.42 l=2.06 m=2\n} $text] \
+        [regexp {XDUM B B B B sky130_fd_pr__nfet_01v8 w=3.42 l=2.06 m=4\n} $text]
+} -result {1 3.42 {} 1 1 1}
+
+test mirror-step-n-even {even counts keep a W whose half is off the step whole} -body {
+    set r [mat::mirror -name mt10 -dev nfet_01v8 -ratio {14 2} -l 2.06 -w 6.83 -centroid]
+    list [dict get $r split] [dict get $r finger_w] [mat::centroid_mismatch $r]
+} -result {0 6.83 {}}
+
+test mirror-step-n-row {odd counts in one row keep a W whose half is off the step whole} -body {
+    set r [mat::mirror -name mt11 -dev nfet_01v8 -ratio {7 1} -l 2.06 -w 6.83]
+    list [dict get $r split] [dict get $r finger_w]
+} -result {0 6.83}
+
+test mirror-step-p-inside {odd counts whose half-width PMOS finger is on the step are drawn} -body {
+    set r [mat::mirror -name mt12 -dev pfet_01v8 -ratio {1 3} -l 1 -w 2.52 -centroid]
+    list [dict get $r split] [dict get $r finger_w] [mat::centroid_mismatch $r]
+} -result {1 1.26 {}}
+
+test mirror-step-p-even {even PMOS counts keep a W whose half is off the step whole} -body {
+    set r [mat::mirror -name mt13 -dev pfet_01v8_lvt -ratio {2 6} -l 1 -w 2.51 -centroid]
+    list [dict get $r split] [dict get $r finger_w] [mat::centroid_mismatch $r]
+} -result {0 2.51 {}}
+
+test mirror-mos-cell-message {a kit device that reads back with another W is named in the refusal} -body {
+    mat::mos_cell nfet_01v8 {w 1.005 l 0.5 m 1 nf 1 guard 0 min_allc 0 topc 1 botc 0}
+} -returnCodes error -match glob -result {mat: the nfet_01v8 cell sky130_fd_pr__nfet_01v8_* reads back with gates 1.01 um wide, not 1.005 um}
+
 test mirror-nothing-drawn {no cell is left after a refusal} -body {
     catch {mat::mirror {*}[mirror_args mn1 -w 0.2]}
     catch {mat::mirror {*}[mirror_args mn2 -ratio {1 3} -w 0.6 -centroid]}
     list [mirror_drawn mn1] [mirror_drawn mn2]
 } -result {0 0}
+
+# L of the reference as the result and its SPICE view give it
+proc mirror_length {result} {
+    if {![regexp {\nXM0 [^\n]* l=(\S+) } [mirror_text $result] -> l]} {
+        error "no device M0 in [dict get $result spice]"
+    }
+    return [list [dict get $result l] $l]
+}
+
+test mirror-l-step-n {an NMOS L just off the generator's step is refused with the nearest values} -body {
+    mat::mirror {*}[mirror_args mst1 -l 0.505]
+} -returnCodes error -result {mat::mirror: -l 0.505 is off the 0.01 um step of the kit's device generator, and the nearest -l values that work are 0.5 and 0.51 um}
+
+test mirror-l-step-n-inside {the NMOS L on the step either side is drawn} -body {
+    list [mirror_length [mat::mirror {*}[mirror_args mst2 -l 0.5]]] \
+        [mirror_length [mat::mirror {*}[mirror_args mst3 -l 0.51]]]
+} -result {{0.5 0.5} {0.51 0.51}}
+
+test mirror-l-step-p {a PMOS L just off the generator's step is refused with the nearest values} -body {
+    mat::mirror {*}[mirror_args mst4 -dev pfet_01v8_hvt -l 1.005 -centroid]
+} -returnCodes error -result {mat::mirror: -l 1.005 is off the 0.01 um step of the kit's device generator, and the nearest -l values that work are 1 and 1.01 um}
+
+test mirror-l-step-p-inside {the PMOS L on the step either side is drawn} -body {
+    list [mirror_length [mat::mirror {*}[mirror_args mst5 -dev pfet_01v8_hvt -l 1 -centroid]]] \
+        [mirror_length [mat::mirror {*}[mirror_args mst6 -dev pfet_01v8_hvt -l 1.01 -centroid]]]
+} -result {{1.0 1} {1.01 1.01}}
+
+test mirror-l-step-nothing-drawn {no mirror or unit cell is left after a refusal for the L step} -body {
+    set before [lsort [cellname list allcells]]
+    catch {mat::mirror {*}[mirror_args mst7 -l 0.505]}
+    list [mirror_drawn mst7] [expr {[lsort [cellname list allcells]] eq $before}]
+} -result {0 1}
+
+test mirror-mos-cell-length {a kit device that reads back with another L is named in the refusal} -body {
+    set messages {}
+    foreach {dev nf} {nfet_01v8 1 pfet_01v8 3} {
+        catch {mat::mos_cell $dev [list w 1 l 0.505 m 1 nf $nf guard 0 min_allc 0 topc 1 botc 0]} message
+        lappend messages [string match "mat: the $dev cell sky130_fd_pr__${dev}_* reads back with gates 0.51 um long, not 0.505 um" $message]
+    }
+    set messages
+} -result {1 1}
+
+test mirror-ratio-hex {a hex count in the ratio is refused by name} -body {
+    mat::mirror {*}[mirror_args mcn1 -ratio {1 0x2}]
+} -returnCodes error -result {mat::mirror: -ratio must be a list of positive whole numbers in decimal digits such as {1 4}, got '1 0x2'}
+
+test mirror-ratio-space {a count with a leading space in the ratio is refused by name} -body {
+    mat::mirror {*}[mirror_args mcn2 -ratio [list 1 " 2"]]
+} -returnCodes error -result {mat::mirror: -ratio must be a list of positive whole numbers in decimal digits such as {1 4}, got '1 { 2}'}
 
 test mirror-ports {the ports are labelled in the SPICE order} -body {
     dict keys [dict get [mat::mirror {*}[mirror_args mp1 -ratio {1 2 3}]] ports]

@@ -29,6 +29,63 @@ test options-counts-garbled {an unbalanced list is refused} -body {
     opt_parse -units "1 \{2"
 } -returnCodes error -match glob -result {*-units must be a list of positive whole numbers*}
 
+proc opt_count {args} {
+    return [mat::parse_options mat::t $args {
+        {-nf count 1}
+        {-dummies count0 1}
+        {-units counts 1}
+    }]
+}
+
+# The message of a refused parse, or a failure when it was read
+proc opt_refusal {args} {
+    if {![catch {opt_count {*}$args} message]} {
+        error "[list $args] was read as [list $message]"
+    }
+    return $message
+}
+
+test options-count-plain {counts in plain decimal digits are read, leading zeros as decimal} -body {
+    list [dict get [opt_count -nf 23] -nf] [dict get [opt_count -nf 010] -nf] \
+        [dict get [opt_count -dummies 0] -dummies] [dict get [opt_count -dummies 00] -dummies] \
+        [dict get [opt_count -units {010 2}] -units]
+} -result {23 10 0 0 {10 2}}
+
+test options-count-hex {a hex count is refused by name} -body {
+    opt_count -nf 0x17
+} -returnCodes error -result {mat::t: -nf must be a positive whole number in decimal digits, got '0x17'}
+
+test options-count-space {a count with a leading space is refused by name} -body {
+    opt_count -nf " 23"
+} -returnCodes error -result {mat::t: -nf must be a positive whole number in decimal digits, got ' 23'}
+
+test options-count-forms {signs, padding, other bases and fractions are refused by name} -body {
+    lmap value [list "23 " "\t23" "23\n" +23 0o27 027.0 0b10111 2.3e1 -23 {}] {
+        string match "mat::t: -nf must be a positive whole number in decimal digits, got '*'" \
+            [opt_refusal -nf $value]
+    }
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test options-count-zero {zero is refused for a positive count} -body {
+    opt_count -nf 0
+} -returnCodes error -result {mat::t: -nf must be a positive whole number in decimal digits, got '0'}
+
+test options-count0-hex {a hex count of zero or more is refused by name} -body {
+    opt_count -dummies 0x1
+} -returnCodes error -result {mat::t: -dummies must be a whole number of zero or more in decimal digits, got '0x1'}
+
+test options-count0-space {a count of zero or more with a leading space is refused by name} -body {
+    opt_count -dummies " 1"
+} -returnCodes error -result {mat::t: -dummies must be a whole number of zero or more in decimal digits, got ' 1'}
+
+test options-counts-hex {a hex number in a list of counts is refused by name} -body {
+    opt_count -units {1 0x2}
+} -returnCodes error -result {mat::t: -units must be a list of positive whole numbers in decimal digits such as {1 4}, got '1 0x2'}
+
+test options-counts-space {a number with a leading space in a list of counts is refused by name} -body {
+    opt_count -units [list 1 " 2"]
+} -returnCodes error -result {mat::t: -units must be a list of positive whole numbers in decimal digits such as {1 4}, got '1 { 2}'}
+
 test options-flag {a flag takes no value and reads 1} -body {
     list [dict get [opt_parse -units 1] -centroid] [dict get [opt_parse -centroid -units 1] -centroid]
 } -result {0 1}

@@ -55,6 +55,65 @@ test pair-lvt-l-inside {the lvt PMOS at 0.35 um is drawn} -body {
     dict get [mat::pair {*}[pair_args pl4 -dev pfet_01v8_lvt -l 0.35]] l
 } -result 0.35
 
+# W and L of device A as the result and its SPICE view give them
+proc pair_sizes {result} {
+    set f [open [dict get $result spice]]
+    set text [read $f]
+    close $f
+    if {![regexp {\nXA [^\n]* w=(\S+) l=(\S+) } $text -> w l]} {
+        error "no device A in [dict get $result spice]"
+    }
+    return [list [dict get $result w] [dict get $result l] $w $l]
+}
+
+test pair-w-step-n {an NMOS W just off the generator's step is refused with the nearest values} -body {
+    mat::pair {*}[pair_args pst1 -w 1.005]
+} -returnCodes error -result {mat::pair: -w 1.005 is off the 0.01 um step of the kit's device generator, and the nearest -w values that work are 1 and 1.01 um}
+
+test pair-w-step-n-inside {the NMOS W on the step either side is drawn} -body {
+    list [pair_sizes [mat::pair {*}[pair_args pst2 -w 1]]] \
+        [pair_sizes [mat::pair {*}[pair_args pst3 -w 1.01]]]
+} -result {{1.0 0.5 1 0.5} {1.01 0.5 1.01 0.5}}
+
+test pair-w-step-p {a PMOS W just off the generator's step is refused with the nearest values} -body {
+    mat::pair {*}[pair_args pst4 -dev pfet_01v8 -w 2.005]
+} -returnCodes error -result {mat::pair: -w 2.005 is off the 0.01 um step of the kit's device generator, and the nearest -w values that work are 2 and 2.01 um}
+
+test pair-w-step-p-inside {the PMOS W on the step either side is drawn} -body {
+    list [pair_sizes [mat::pair {*}[pair_args pst5 -dev pfet_01v8 -w 2]]] \
+        [pair_sizes [mat::pair {*}[pair_args pst6 -dev pfet_01v8 -w 2.01]]]
+} -result {{2.0 0.5 2 0.5} {2.01 0.5 2.01 0.5}}
+
+test pair-l-step-n {an NMOS L just off the generator's step is refused with the nearest values} -body {
+    mat::pair {*}[pair_args pst7 -l 0.505]
+} -returnCodes error -result {mat::pair: -l 0.505 is off the 0.01 um step of the kit's device generator, and the nearest -l values that work are 0.5 and 0.51 um}
+
+test pair-l-step-n-inside {the NMOS L on the step either side is drawn} -body {
+    list [pair_sizes [mat::pair {*}[pair_args pst8 -l 0.5]]] \
+        [pair_sizes [mat::pair {*}[pair_args pst9 -l 0.51]]]
+} -result {{1.0 0.5 1 0.5} {1.0 0.51 1 0.51}}
+
+test pair-l-step-p {a PMOS L just off the step above the lvt minimum is refused with the nearest values} -body {
+    mat::pair {*}[pair_args pst10 -dev pfet_01v8_lvt -l 0.355]
+} -returnCodes error -result {mat::pair: -l 0.355 is off the 0.01 um step of the kit's device generator, and the nearest -l values that work are 0.35 and 0.36 um}
+
+test pair-l-step-p-inside {the PMOS L on the step either side is drawn} -body {
+    list [pair_sizes [mat::pair {*}[pair_args pst11 -dev pfet_01v8_lvt -l 0.35]]] \
+        [pair_sizes [mat::pair {*}[pair_args pst12 -dev pfet_01v8_lvt -l 0.36]]]
+} -result {{1.0 0.35 1 0.35} {1.0 0.36 1 0.36}}
+
+test pair-step-nothing-drawn {no pair or device cell is left after a refusal for the step} -body {
+    set before [lsort [cellname list allcells]]
+    catch {mat::pair {*}[pair_args pst13 -w 1.005]}
+    catch {mat::pair {*}[pair_args pst14 -dev pfet_01v8 -l 0.505]}
+    list [drawn pst13] [drawn pst14] [expr {[lsort [cellname list allcells]] eq $before}]
+} -result {0 0 1}
+
+test pair-step-other-refusal {another refusal comes first and leaves no refusal for the step behind} -body {
+    catch {mat::pair {*}[pair_args pst15 -w 1.005 -pattern ABCA]} message
+    list $message [pair_sizes [mat::pair {*}[pair_args pst16 -w 1.01]]]
+} -result {{mat::pair: -pattern ABCA holds letters other than A and B (C)} {1.01 0.5 1.01 0.5}}
+
 test pair-pattern-third {a third letter in the pattern is refused} -body {
     mat::pair {*}[pair_args pp1 -pattern ABCA]
 } -returnCodes error -match glob -result {*-pattern ABCA holds letters other than A and B (C)*}
@@ -78,6 +137,18 @@ test pair-pattern-uneven-groups {unequal letter counts give unequal groups} -bod
 test pair-nf-zero {zero fingers are refused by name} -body {
     mat::pair {*}[pair_args pn1 -nf 0]
 } -returnCodes error -match glob -result {*-nf must be a positive whole number*}
+
+test pair-nf-hex {a hex finger count is refused by name} -body {
+    mat::pair {*}[pair_args pcn1 -nf 0x2]
+} -returnCodes error -result {mat::pair: -nf must be a positive whole number in decimal digits, got '0x2'}
+
+test pair-nf-space {a finger count with a leading space is refused by name} -body {
+    mat::pair {*}[pair_args pcn2 -nf " 2"]
+} -returnCodes error -result {mat::pair: -nf must be a positive whole number in decimal digits, got ' 2'}
+
+test pair-dummies-hex {a hex dummy count is refused by name} -body {
+    mat::pair {*}[pair_args pcn3 -dummies 0x1]
+} -returnCodes error -result {mat::pair: -dummies must be a whole number of zero or more in decimal digits, got '0x1'}
 
 test pair-dummies-negative {a negative dummy count is refused by name} -body {
     mat::pair {*}[pair_args pd1 -dummies -1]

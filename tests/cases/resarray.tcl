@@ -5,7 +5,7 @@ case mat::resarray -name rfb -dev res_xhigh_po -units {3 5} -dummies 1
 case mat::resarray -name res_min -dev res_xhigh_po -units {1 1} -w 0.35 -l 1.02 -dummies 0
 
 # The LDO feedback divider, 280 and 200 kohm, which gives VOUT = 2.4 VREF
-case mat::resarray -name res_ldo_fb -dev res_xhigh_po -units {7 5} -w 0.35 -l 6.8 -dummies 2
+case mat::resarray -name res_ldo_fb -dev res_xhigh_po -units {7 5} -w 0.35 -l 5.48 -dummies 2
 
 # Even counts and a single odd count need no split
 case mat::resarray -name res_even -dev res_xhigh_po -units {2 4} -w 0.69 -l 4 -dummies 1

@@ -91,18 +91,52 @@ proc res_chains {devices nres} {
     return $chains
 }
 
-# Resistance from P to N at 1 V, out of an ngspice run
-proc res_ngspice {deck {program ngspice}} {
+# One model library of the kit
+proc res_library {kind} {
+    return [file join $::env(PDK_ROOT) sky130A libs.tech $kind sky130.lib.spice]
+}
+
+# A deck in a folder of its own that loads a library at tt and 27 C, runs
+# the lines given and prints rK = 1 V over the current of source V(K+1)
+proc res_deck {name library count lines} {
+    set dir [file join [mat::outdir sim] $name]
+    file mkdir $dir
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $f
+    set deck [file join $dir deck.sp]
+    set f [open $deck w]
+    puts $f "* mat::resarray check $name"
+    puts $f ".lib $library tt"
+    puts $f [join $lines \n]
+    puts $f ".temp 27"
+    puts $f ".control\nset num_threads=1\nop"
+    for {set k 0} {$k < $count} {incr k} {
+        puts $f "let r$k = -1 / i(v[expr {$k + 1}])\nprint r$k"
+    }
+    puts $f ".endc\n.end"
+    close $f
+    return $deck
+}
+
+# Resistances out of an ngspice run in the deck's folder
+proc res_ngspice {deck {program ngspice} {names {r0 r1}}} {
     if {[auto_execok $program] eq {}} {
         error "$program is not on the PATH"
     }
-    set out [exec -ignorestderr $program -b $deck]
-    return [res_parse $out]
+    set here [pwd]
+    cd [file dirname $deck]
+    set failed [catch {exec -ignorestderr $program -b [file tail $deck]} out]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $deck: $out"
+    }
+    return [res_parse $out $names]
 }
 
-proc res_parse {out} {
+proc res_parse {out {names {r0 r1}}} {
     set values {}
-    foreach name {r0 r1} {
+    foreach name $names {
         if {![regexp -line "^$name\\s*=\\s*(\[-+0-9.eE\]+)\\s*\$" $out -> value]
                 || ![string is double -strict $value] || $value <= 0} {
             error "no $name in the ngspice output"
@@ -416,19 +450,24 @@ test res-extract-length {Magic reports the generator's l, without the heads} -bo
     list [regexp -all {sky130_fd_pr__res_xhigh_po_0p35 l=3.5\n} $text] [regexp -all {w=} $text]
 } -result {5 0}
 
-# Hand figures from the kit's ngspice model, because that is what the
-# simulation uses.  The generator's rho 2000 and term 188.2 give heads of
-# 2 x 188.2 / 0.35 = 1075 ohm instead of the model's 588 ohm, and for
-# res_high_po_0p35 its rho of 319.8 ohm/sq is 18 % under the model's body.
-# The model raises the head of res_high_po_0p35 by its voltage coefficients,
-# by 8 % or 45 ohm a segment at 0.5 V, so ngspice reads that resistor about
-# 1 % above the hand value and we allow 2 % there.
+# Hand figures from the combined library.  Below 0.69 um both poly models
+# narrow the body by 0.0672 (0.69 - W) for current crowding.  The xhigh
+# body is 2000 (L - 0.0592) / weff, flat in temperature because ngspice
+# drops the coefficients of a body whose value reads its own voltage, and
+# its two heads of 188.2 / (weff + 1.41) keep theirs from 25 C.  The high
+# body is 325 (L + 0.247) / weff with its coefficients from 30 C, plus one
+# head of 345.8312 / (weff + 0.1558).
 proc res_hand {} {
-    set xbody [expr {2000.0 / 0.35}]
-    set xhead [expr {-46.62 / (0.35 * 0.35) + 331.73 / 0.35 + 20.576}]
-    set hbody 1112.41
-    set hhead 589.99
-    return [list [expr {2 * (10 * $xbody + $xhead)}] [expr {2 * (5 * $hbody + $hhead)}]]
+    set dt [expr {27.0 - 25}]
+    set weff [expr {0.35 - 0.056 - 0.0672 * (0.69 - 0.35)}]
+    set heads [expr {2 * 188.2 / ($weff + 1.41) * (1 - 4.3e-4 * $dt - 1.3e-5 * $dt * $dt)}]
+    set xhigh [expr {2000.0 * (10 - 0.0592) / $weff + $heads}]
+
+    set dt [expr {27.0 - 30}]
+    set weff [expr {0.35 - 0.001 - 0.0672 * (0.69 - 0.35)}]
+    set body [expr {325.0 * (5 + 0.247) / $weff * (1 + 0.514e-3 * $dt + 0.122e-5 * $dt * $dt)}]
+    set high [expr {$body + 345.8312 / ($weff + 0.1558)}]
+    return [list [expr {2 * $xhigh}] [expr {2 * $high}]]
 }
 
 test res-values-hand {the result's values agree with the hand figures} -body {
@@ -441,43 +480,46 @@ test res-values-hand {the result's values agree with the hand figures} -body {
         [expr {abs($h0 / $want_h - 1) < 1e-4}] [expr {abs($h1 / (1.5 * $want_h) - 1) < 1e-4}]
 } -result {1 1 1 1}
 
-test res-values-ldo {the LDO divider case is near 480 kohm and divides by 2.4} -body {
-    set r [mat::resarray {*}[res_args rv3 -units {7 5} -l 6.8 -dummies 2]]
+# The LDO divider: 14 and 10 half segments of 2.74 um, each near 20 kohm
+test res-values-ldo {the LDO divider case is within 0.1 % of 480 kohm and divides by 2.4} -body {
+    set r [mat::resarray {*}[res_args rv3 -units {7 5} -l 5.48 -dummies 2]]
     lassign [dict get $r values] top bottom
-    list [expr {abs(($top + $bottom) / 480e3 - 1) < 0.01}] [expr {abs(($top + $bottom) / $bottom - 2.4) < 0.001}]
+    list [expr {abs(($top + $bottom) / 480e3 - 1) < 0.001}] [expr {abs(($top + $bottom) / $bottom - 2.4) < 0.001}]
 } -result {1 1}
 
-test res-ngspice-hand {ngspice gives the hand value of R0 within 0.5 % and 2 %} -body {
+test res-ngspice-hand {ngspice with the combined library gives the hand value of R0 within 0.5 %} -body {
     lassign [res_hand] want_x want_h
     set rx [mat::resarray {*}[res_args rh1 -units {2 4} -l 10]]
     set rh [mat::resarray {*}[res_args rh2 -dev res_high_po -units {2 3} -l 5]]
-    set deck [file join [mat::outdir sim] hand.sp]
-    set f [open $deck w]
-    puts $f "* mat::resarray hand check"
-    puts $f ".lib $::env(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice tt"
-    puts $f ".include [dict get $rx spice]"
-    puts $f ".include [dict get $rh spice]"
-    puts $f ".temp 27"
-    puts $f "X1 a1 0 0 0 0 rh1"
-    puts $f "X2 a2 0 0 0 0 rh2"
-    puts $f "V1 a1 0 1"
-    puts $f "V2 a2 0 1"
-    puts $f ".control"
-    puts $f "set num_threads=1"
-    puts $f "op"
-    puts $f "let r0 = -1 / i(v1)"
-    puts $f "let r1 = -1 / i(v2)"
-    puts $f "print r0"
-    puts $f "print r1"
-    puts $f ".endc"
-    puts $f ".end"
-    close $f
+    set deck [res_deck hand [res_library combined] 2 [list \
+        ".include [dict get $rx spice]" ".include [dict get $rh spice]" \
+        "X1 a1 0 0 0 0 rh1" "X2 a2 0 0 0 0 rh2" "V1 a1 0 1" "V2 a2 0 1"]]
     lassign [res_ngspice $deck] sim_x sim_h
-    list [expr {abs($sim_x / $want_x - 1) < 0.005}] [expr {abs($sim_h / $want_h - 1) < 0.02}]
+    list [expr {abs($sim_x / $want_x - 1) < 0.005}] [expr {abs($sim_h / $want_h - 1) < 0.005}]
+} -result {1 1}
+
+# The libs.tech/ngspice library reads res_xhigh_po about 22 % low, so
+# values must not follow it
+test res-ngspice-combined {a 66 um xhigh segment follows the combined library, not libs.tech/ngspice} -body {
+    set r [mat::resarray {*}[res_args rk1 -units {1 2} -l 66 -dummies 0]]
+    set value [lindex [dict get $r values] 0]
+    set lines [list ".include [dict get $r spice]" "X1 a1 0 0 0 0 rk1" "V1 a1 0 1"]
+    lassign [res_ngspice [res_deck combined [res_library combined] 1 $lines] ngspice r0] combined
+    lassign [res_ngspice [res_deck ngspice [res_library ngspice] 1 $lines] ngspice r0] ngspice
+    list [dict get $r segments] [expr {abs($value / $combined - 1) < 0.001}] \
+        [expr {abs($value / $ngspice - 1) > 0.10}]
+} -result {{1 2} 1 1}
+
+test res-ngspice-ldo {the LDO divider simulates within 0.5 % of 480 kohm and divides by 2.4} -body {
+    set r [mat::resarray {*}[res_args rk2 -units {7 5} -l 5.48 -dummies 2]]
+    set deck [res_deck ldo [res_library combined] 2 [list ".include [dict get $r spice]" \
+        "X1 a1 0 a2 0 0 rk2" "V1 a1 0 1" "V2 a2 0 1"]]
+    lassign [res_ngspice $deck] top bottom
+    list [expr {abs(($top + $bottom) / 480e3 - 1) < 0.005}] [expr {abs(($top + $bottom) / $bottom - 2.4) < 0.001}]
 } -result {1 1}
 
 test res-ngspice-missing {a missing simulator fails the check} -body {
-    res_ngspice [file join [mat::outdir sim] hand.sp] ngspice_nokit
+    res_ngspice [file join [mat::outdir sim] hand deck.sp] ngspice_nokit
 } -returnCodes error -match glob -result {*ngspice_nokit is not on the PATH*}
 
 test res-ngspice-garbled {an output without the values fails the check} -body {
@@ -488,6 +530,46 @@ test res-model-garbled {a model expression over an unknown name fails} -body {
     mat::resarray::model_expr test {{rsheet*scale/w}} {rsheet 2000 w 0.35}
 } -returnCodes error -match glob -result {*uses scale, which is not read*}
 
+test res-model-unreadable {a model expression that is not arithmetic fails} -body {
+    mat::resarray::model_expr test {{rsheet*/w}} {rsheet 2000 w 0.35}
+} -returnCodes error -match glob -result {*cannot evaluate 'rsheet\*/w'*}
+
+test res-model-function {a model expression over an unknown function fails} -body {
+    mat::resarray::model_expr test {{lognokit(w)}} {w 0.35}
+} -returnCodes error -match glob -result {*uses the function lognokit, which is not read*}
+
 test res-model-missing {a model the kit's library lacks fails} -body {
-    mat::resarray::subckt_text {} sky130_fd_pr__nokit
+    mat::resarray::subckt sky130_fd_pr__nokit
 } -returnCodes error -match glob -result {*holds no subcircuit sky130_fd_pr__nokit*}
+
+test res-model-file {a missing model library fails} -body {
+    mat::resarray::read_library [file join [mat::outdir sim] nokit.lib.spice] tt
+} -returnCodes error -match glob -result {*nokit.lib.spice cannot be read*}
+
+test res-model-include {a missing file that the library includes fails} -body {
+    set path [file join [mat::outdir sim] include.lib.spice]
+    set f [open $path w]
+    puts $f ".lib tt\n.include nokit.spice\n.endl tt"
+    close $f
+    mat::resarray::read_library $path tt
+} -returnCodes error -match glob -result {*nokit.spice cannot be read*}
+
+test res-model-corner {a corner the library lacks fails} -body {
+    mat::resarray::read_library [res_library combined] nokit
+} -returnCodes error -match glob -result {*holds no section nokit*}
+
+test res-model-branch {resistors that branch between the pins fail} -body {
+    set path [file join [mat::outdir sim] branch.lib.spice]
+    set f [open $path w]
+    puts $f ".lib tt\n.subckt nokit a b c\nr1 a b 1k\nr2 a c 1k\n.ends\n.endl tt"
+    close $f
+    set saved $mat::resarray::library
+    set mat::resarray::library [mat::resarray::read_library $path tt]
+    set failed [catch {mat::resarray::resistance test nokit {}} out]
+    set mat::resarray::library $saved
+    list $failed $out
+} -result {1 {mat::resarray: the resistors of nokit do not form one chain from a to b}}
+
+test res-model-units {a number takes its SPICE scale and a random term its nominal value} -body {
+    mat::resarray::model_expr test {{2k*w+1meg*agauss(0,1,1)+0.5u/1u}} {w 0.35}
+} -result 700.5

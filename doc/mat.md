@@ -32,6 +32,11 @@ option, a missing required option, a device the kit lacks, a kit device that is
 not a 1.8 V MOS (`nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_lvt`,
 `pfet_01v8_hvt`), a W or L below the kit minimum, or a value the command cannot
 read is refused with an error that names the option, and no cell is left behind.
+The kit's MOS generator centres each device on its origin and draws W and L only
+in steps of 0.01 um. A W or L off that step is refused with the nearest values
+that work (1 and 1.01 um for `-w 1.005`). The command's own limits on W are
+checked first, so the values named lie within them. Counts such as `-nf` must be
+plain decimal digits, because Tcl would also read `0x17` or ` 23` as a number.
 
 The returned dict always holds `cell`, `bbox` (um), `ports` (each with its metal
 layer and rectangle), `centroids` (the mean centre of each device's units, um,
@@ -85,8 +90,13 @@ holding the upper row's units in reverse order. Every device then has the same
 centroid, the array's centre, but only when each device has an even number of
 units. When a count is odd, as in `{1 4}`, every unit is split into two fingers of
 W/2 and the counts double, so `{1 4}` becomes 2 and 8 fingers of half width, five
-a row. A W whose half falls below the kit minimum, or off the 5 nm grid, is
-refused with a message that names `-ratio`. The rails below the upper row carry
+a row. A W whose half falls below the kit minimum is refused with a message that
+names `-ratio`. The kit's generator centres each device on its origin, so it
+draws a finger W only in whole steps of 0.01 um. A W whose half is off that step,
+such as 6.83 um with `{7 1}`, is refused before anything is drawn, and the
+message names the nearest `-w` that works (here both neighbours, 6.82 and 6.84
+um, because they are equally near). Even counts keep such a W whole, so
+`{14 2}` draws it. The rails below the upper row carry
 the drains and the sources, the lower row has drain rails of its own in mirror
 order under the shared source rail, and metal1 straps at both ends of the array
 join the two rails of each drain, the two gate rails and the two taps.
@@ -103,7 +113,8 @@ cell. The level above ties D0 to G for a simple mirror, or G to a cascode's drai
 for a cascoded one, and `signoff` refuses a cell whose ports are shorted. Every
 terminal of a dummy goes to B. A PMOS mirror sits in one n-well with its taps. A
 unit may be at most 12.7 um wide, which keeps every diffusion within the kit's
-15 um latch-up distance of its row's tap. The result gives `rows` (the device
+15 um latch-up distance of its row's tap, and a unit W off the generator's step is
+refused in the same way as a split one. The result gives `rows` (the device
 index of every unit along each row), `split` and `finger_w`.
 
 ## mat::caparray
@@ -152,7 +163,10 @@ unit count, and one line for the dummies with both terminals on DUM, which
 plate on its origin. The result gives `grid`, `arrangement` (rows from the top,
 with D for a dummy and - for an empty cell), `values` (each capacitor's nominal
 capacitance in F from the generator's area and perimeter figures) and `wiring`
-(the track pitch and each capacitor's mean top and bottom stub in um).
+(the track pitch and each capacitor's mean top and bottom stub in um). The
+combined model library that sign-off simulates with widens each side of the
+plate by 0.15 um and has no perimeter term, so a 5 by 5 um unit simulates at
+53.0 fF, 1.4 % below the 53.8 fF of `values`.
 
 The ring costs area in small arrays. The LDO case of the sweep (`cap_ldo`,
 `-units {10 6 4} -w 10 -l 10`) holds 2,000 um2 of plate in a 9,465 um2 cell,
@@ -191,16 +205,23 @@ A segment must be at least 0.51 um long. The generator draws the body 0.16 um
 shorter than L, and the body must stay 0.35 um long, so the generator's own
 minimum of 0.5 um fails DRC. L must be a multiple of 0.01 um, and a multiple of
 0.02 um when the segments are split. `values` gives each resistor's resistance
-at the typical corner from the body and head figures of the kit's ngspice model.
-For 0.35 um `res_xhigh_po` that is 5714 ohm/um plus 588 ohm a segment. The LDO
-divider case of the sweep (`res_ldo_fb`, `-units {7 5} -l 6.8`) gives 280.2 and
-200.2 kohm.
+at the typical corner and 27 C without bias, worked out from the subcircuits of
+the kit's combined model library (`libs.tech/combined/sky130.lib.spice`), which
+sign-off simulates with. For 0.35 um `res_xhigh_po` a segment has 7376 ohm for
+each um of L beyond 0.059 um, plus 224 ohm in its two heads. The LDO divider case
+of the sweep (`res_ldo_fb`, `-units {7 5} -l 5.48`) is split into 14 and 10
+segments of 2.74 um and gives 280.0 and 200.0 kohm, 479.9 kohm in all.
 
-Size a resistor from the width-specific model, which is the one Magic extracts.
-The kit's generic `sky130_fd_pr__res_xhigh_po` model disagrees with it. At tt
-and 27 C, ngspice gives 482.5 kohm for the generic device at w 0.35 and l 65.43
-(the IBIAS source of `benches/ldo/`) and 377.4 kohm for
-`sky130_fd_pr__res_xhigh_po_0p35` at l 66.
+ngspice drops the temperature coefficients that the kit declares for the body of
+`res_xhigh_po`, because the body's value reads its own voltage, and `values` does
+the same. At 27 C the declared coefficients would make the body 0.5 % lower.
+
+In the combined library the width-specific device, such as
+`sky130_fd_pr__res_xhigh_po_0p35`, only sets W on the generic
+`sky130_fd_pr__res_xhigh_po`, so both give 486.6 kohm at l 66 (tt, 27 C). The
+generic device at l 65.43, the IBIAS source of `benches/ldo/`, gives 482.4 kohm.
+The width-specific models under `libs.tech/ngspice` read about 22 % lower
+(377.4 kohm at l 66), so a resistor must not be sized from that library.
 
 `signoff` merges series resistors before LVS, so a segment wired into the wrong
 resistor would still match. The unit test `res-extract-chains` therefore
@@ -236,7 +257,14 @@ each net are 2.61 um wide, 2 via1 cuts are needed in each column (0.125 mA) and
 19 via2 cuts at each stripe crossing (2.5 mA a row).
 
 A finger must be at least 1.04 um wide to hold both straps, and a row must be wide
-enough for one source and one drain stripe. A current is refused with the name of
+enough for one source and one drain stripe. When even a single row of all NF
+fingers is too narrow for them (one or two fingers at the minimum gate length),
+the count is refused for stripe width. A larger count with no divisor that gives a
+row of usable width within 25 um (53 or 89 at the minimum gate length, where a row
+holds 3 to 52 fingers) is refused as having no usable row arrangement, and the
+message names the nearest counts below and above that draw at the same size and
+current.
+A current is refused with the name of
 the weaker strap when the via1 stacks or the metal1 columns cannot carry it, or
 when the metal3 stripes it needs do not fit the row. `straps` in the result gives
 the strap widths, the via counts drawn and needed, the column current and
