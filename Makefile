@@ -12,9 +12,10 @@ SWEEPS := tests/cases/pair.tcl tests/cases/passarray.tcl tests/cases/mirror.tcl 
 
 all: prims
 
-# Draw every primitive sweep case and sign the sweep off.  The prims:*
-# row of signoff/pending only makes room for misses listed under keys of
-# their own, so while no such row exists anything short of PASS fails.
+# Draw every primitive sweep case and sign the sweep off.  signoff calls a
+# run OPEN when every failure is listed in signoff/pending, so OPEN is taken
+# only while a prims row of that list names the miss, and anything else
+# short of PASS fails.
 prims: draw
 	$(MAKE) --no-print-directory rings
 	signoff run signoff/prims.toml | tee build/prims/signoff.txt
@@ -47,6 +48,7 @@ review:
 
 # The macromodel study of the LDO loop, its report and plots (outside CI)
 loopstudy:
+	command -v gnuplot >/dev/null 2>&1 || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
 	tclsh tools/loopstudy.tcl
 
 test: unit prims review

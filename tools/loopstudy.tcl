@@ -14,12 +14,28 @@ namespace eval loopstudy {
     variable plotted_corners {tt sf_cold fs_hot}
     variable loads {0 10u 100u 1m 5m}
     variable psrr_loads {0 5m}
-    variable strategies {a b c}
-    variable chosen c
+    variable strategies {a b c d}
+    variable chosen d
     variable hand_strategy a
+    variable measured_share {d}
+    variable macros {macro.spice macro_d.spice}
+    variable share_loads {0 5m}
+    variable gmk1_ratio 2.0
+    variable pm_reserve 5
+    variable mirrored_limit 16
     variable rows {pm gm psrr_10k undershoot overshoot}
     variable pz_reach 1e11
     variable ties {1m 100u 10u 10m 1u}
+    variable attempts {
+        {the values of strategy (b): Cm 0.625 pF, Ct1 1 pF with Rt1 1 Mohm, Rk 100 kohm, a 0.4 uA tail and no M11}
+        {cm=0.625p ct1=1p rt1=1meg rk=100 i1=0.4u ip2=0}
+        {no M11 beside R2} {ip2=0}
+        {M11 at 1.5 uA with Ct1 3 pF} {ip2=1.5u ct1=3p}
+        {MF at half the width of M9, Ct1 4 pF and MK2 at 1.2 uA} {mf=0.5 ct1=4p ik1=1.2u}
+        {M11 at 2.5 uA with Rt1 130 kohm} {ip2=2.5u rt1=130k}
+        {Ck 16 pF} {ck=16p}
+        {a fifth of the transient current into n1} {trn1=0.2}
+    }
 }
 
 # The worst of a dict of figures: the smallest for a lower limit (min), the
@@ -140,29 +156,42 @@ proc loopstudy::si_text {value} {
     return [format %.4g $value]
 }
 
-# Parameters of a strategy: the macromodel's defaults, then the strategy's own
-proc loopstudy::parameters {macro strategy} {
+# Parameters of a strategy: the defaults of the macromodel that its instance
+# names, then the strategy's own
+proc loopstudy::parameters {strategy} {
+    variable root
+    variable macros
+    if {![regexp -line {^X\w+ .* (ldo_macro\w*)\s*$} [spicerun::read_text $strategy] -> name]} {
+        error "loopstudy: $strategy instantiates no ldo_macro"
+    }
     set found [dict create]
-    foreach {path pattern} [list $macro {^\.subckt ldo_macro} $strategy {^X\w+ .* ldo_macro}] {
+    set sources {}
+    foreach macro $macros {
+        lappend sources [file join $root xschem study $macro] "^\\.subckt $name\\s"
+    }
+    lappend sources $strategy "^X\\w+ .* $name\\s*$"
+    set seen 0
+    foreach {path pattern} $sources {
         set inside 0
         foreach line [split [spicerun::read_text $path] \n] {
             if {[regexp -nocase $pattern $line]} {
                 set inside 1
+                incr seen
                 continue
             }
             if {!$inside} continue
             if {![string match +* $line]} break
-            foreach {all name value} [regexp -all -inline {(\w+)=(\S+)} $line] {
+            foreach {all key value} [regexp -all -inline {(\w+)=(\S+)} $line] {
                 set number [mat::si_value $value]
                 if {$number eq {}} {
-                    error "loopstudy: $path sets $name to '$value'"
+                    error "loopstudy: $path sets $key to '$value'"
                 }
-                dict set found $name $number
+                dict set found $key $number
             }
         }
-        if {!$inside} {
-            error "loopstudy: $path holds no ldo_macro parameters"
-        }
+    }
+    if {$seen != 2} {
+        error "loopstudy: $strategy and the macromodels hold no single definition of $name"
     }
     return $found
 }
@@ -223,7 +252,12 @@ proc loopstudy::source_file {} {
 
 proc loopstudy::circuits {strategy_file} {
     variable root
-    return [list [source_file] [file join $root xschem study macro.spice] $strategy_file]
+    variable macros
+    set files [list [source_file]]
+    foreach macro $macros {
+        lappend files [file join $root xschem study $macro]
+    }
+    return [list {*}$files $strategy_file]
 }
 
 # Every run of the study, as a dict of folder by strategy, corner, bench and
@@ -257,29 +291,122 @@ proc loopstudy::prepare {work} {
         dict set scale [dict get $corner name] [expr {1.0 / $ibias}]
     }
 
-    set runs [dict create]
+    set shares [measured_shares $work $every]
+
+    # Every strategy with every bench, then the chosen one with Ck cut to a
+    # fifth on the loop bench and each recorded attempt without pole searches
+    variable chosen
+    variable attempts
+    variable measured_share
+    set sets {}
     foreach strategy $strategies {
-        set includes [circuits [file join $root xschem study ldo_$strategy.spice]]
+        lappend sets $strategy [file join $root xschem study ldo_$strategy.spice] {load_step loop pz psrr}
+    }
+    set chosen_file [file join $root xschem study ldo_$chosen.spice]
+    file mkdir [file join $work variants]
+    set ck [dict get [parameters $chosen_file] ck]
+    lappend sets "$chosen ck/5" [variant $chosen_file ck [expr {$ck / 5.0}] \
+        [file join $work variants ck_fifth.spice]] {loop}
+    set n 0
+    foreach {label changes} $attempts {
+        incr n
+        lappend sets "$chosen attempt $n" [variants $chosen_file $changes \
+            [file join $work variants attempt$n.spice]] {load_step loop psrr}
+    }
+
+    set runs [dict create]
+    foreach {key file kinds} $sets {
+        set own [expr {[lindex $key 0] in $measured_share}]
+        set folder_key [string map {" " _ / _} $key]
         foreach corner $every {
             set name [dict get $corner name]
-            set benches [list load_step 0]
-            foreach load $loads {
-                lappend benches loop $load pz $load
-            }
-            foreach load $psrr_loads {
-                lappend benches psrr $load
+            set benches {}
+            foreach kind $kinds {
+                switch -- $kind {
+                    load_step { lappend benches load_step 0 }
+                    loop - pz { foreach load $loads { lappend benches $kind $load } }
+                    psrr { foreach load $psrr_loads { lappend benches psrr $load } }
+                }
             }
             foreach {bench load} $benches {
                 set deck [expr {$bench eq "pz" ? [file join $root xschem study pz.sp] \
                     : [file join $root benches ldo $bench.sp]}]
-                set folder [file join $work $strategy $name $bench-$load]
+                set folder [file join $work $folder_key $name $bench-$load]
+                set circuit $file
+                if {$own} {
+                    file mkdir [file join $work $folder_key $name]
+                    set circuit [variant $file kn2 [share_at $shares $name $load] \
+                        [file join $work $folder_key $name ldo-$load.spice]]
+                }
                 set header [spicerun::header $corner [list iload $load rscale [dict get $scale $name] tie [lindex $ties 0]]]
-                spicerun::prepare $folder $header $includes $deck
-                dict set runs $strategy $name $bench $load $folder
+                spicerun::prepare $folder $header [circuits $circuit] $deck
+                dict set runs $key $name $bench $load $folder
             }
         }
     }
-    return [list $every $runs $scale]
+    return [list $every $runs $scale $shares]
+}
+
+# Share of a VIN ripple on n2 at 10 kHz from the transistor-level second
+# stage, at every corner and at the loads in share_loads, as a dict by corner
+# and load of its share, n1 and n2
+proc loopstudy::measured_shares {work corners} {
+    variable root
+    variable share_loads
+    set folders [dict create]
+    set all {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        foreach load $share_loads {
+            set folder [spicerun::prepare [file join $work second_stage $name $load] \
+                [spicerun::header $corner [list iload $load]] {} [file join $root xschem study second_stage.sp]]
+            dict set folders $name $load $folder
+            lappend all $folder
+        }
+    }
+    spicerun::run $all
+    set shares [dict create]
+    dict for {name by_load} $folders {
+        dict for {load folder} $by_load {
+            dict set shares $name $load [share_figures [spicerun::figures $folder] $folder]
+        }
+    }
+    return $shares
+}
+
+# The share, n1 and n2 of one second-stage run, which must hold all three
+# and a share above 0 and at most 1.2
+proc loopstudy::share_figures {figures where} {
+    foreach key {share n1_v n2_v} {
+        if {![dict exists $figures $key]} {
+            error "loopstudy: the second stage printed no $key in $where"
+        }
+    }
+    set share [dict get $figures share]
+    if {$share <= 0 || $share > 1.2} {
+        error "loopstudy: the second stage gives a share of $share in $where"
+    }
+    return [dict create share $share n1 [dict get $figures n1_v] n2 [dict get $figures n2_v]]
+}
+
+# The share at one corner and load: the measured one where it was measured,
+# and otherwise the smallest measured at that corner
+proc loopstudy::share_at {shares corner load} {
+    if {![dict exists $shares $corner]} {
+        error "loopstudy: no share was measured at $corner"
+    }
+    set by_load [dict get $shares $corner]
+    if {[dict exists $by_load $load]} {
+        return [dict get $by_load $load share]
+    }
+    set least {}
+    dict for {key figures} $by_load {
+        set share [dict get $figures share]
+        if {$least eq {} || $share < $least} {
+            set least $share
+        }
+    }
+    return $least
 }
 
 # The poles of a search that decided.  One that gave up fails with the error
@@ -601,7 +728,7 @@ proc loopstudy::hand_checks {work strategy} {
     set op5 [spicerun::figures [dict get $folders op5]]
     set poles [decided_poles [dict get $folders pz0]]
     set loop5 [spicerun::figures [dict get $folders loop5]]
-    set p [parameters [file join $study macro.spice] $strategy_file]
+    set p [parameters $strategy_file]
     set load_capacitance 100e-12
     set pi 3.14159265358979
 
@@ -660,6 +787,19 @@ proc loopstudy::variant {strategy_file name value path} {
     return $path
 }
 
+# A copy of a strategy with several parameters changed, each given as
+# name=value
+proc loopstudy::variants {strategy_file changes path} {
+    set from $strategy_file
+    foreach change $changes {
+        if {![regexp {^(\w+)=(\S+)$} $change -> name value]} {
+            error "loopstudy: cannot read the change '$change'"
+        }
+        set from [variant $from $name $value $path]
+    }
+    return $path
+}
+
 # Supply rejection of the chosen strategy at tt when n2 follows VIN only in part
 proc loopstudy::sensitivity {work} {
     variable root
@@ -695,7 +835,7 @@ proc loopstudy::targets {work strategy} {
     variable root
     set study [file join $root xschem study]
     set strategy_file [file join $study ldo_$strategy.spice]
-    set p [parameters [file join $study macro.spice] $strategy_file]
+    set p [parameters $strategy_file]
     set folders {}
     foreach load {0 5m} {
         lappend folders [at_typical [file join $work targets $strategy op-$load] $strategy_file \
@@ -735,6 +875,155 @@ proc loopstudy::targets {work strategy} {
     return $rows
 }
 
+# Operating points of a strategy on the (d) macromodel at every corner and
+# at zero load and 5 mA, as a dict by corner and load of the printed figures
+# with rscale and the corner's VIN added
+proc loopstudy::operating_points {work strategy corners scale shares} {
+    variable root
+    variable measured_share
+    variable share_loads
+    set strategy_file [file join $root xschem study ldo_$strategy.spice]
+    set folders [dict create]
+    set all {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        foreach load $share_loads {
+            set folder [file join $work op_$strategy $name $load]
+            set circuit $strategy_file
+            if {$strategy in $measured_share} {
+                file mkdir [file join $work op_$strategy $name]
+                set circuit [variant $strategy_file kn2 [share_at $shares $name $load] \
+                    [file join $work op_$strategy $name ldo-$load.spice]]
+            }
+            spicerun::prepare $folder \
+                [spicerun::header $corner [list iload $load rscale [dict get $scale $name]]] \
+                [circuits $circuit] [file join $root xschem study op_d.sp]
+            dict set folders $name $load $folder
+            lappend all $folder
+        }
+    }
+    spicerun::run $all
+    set ops [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        dict for {load folder} [dict get $folders $name] {
+            set op [spicerun::figures $folder]
+            dict set op rscale [dict get $scale $name]
+            dict set op vin [dict get $corner vdd]
+            dict set ops $name $load $op
+        }
+    }
+    return $ops
+}
+
+# Small-signal figures of one (d) operating point from the macromodel's own
+# laws: M9 and MF follow exp((n1 - vn1) / n Ut), MK1 passes what MK2 feeds
+# into x less the current in Rs, and the EAF branch's transconductance from
+# n2 is 1/(Rs + 1/gm(MK1))
+proc loopstudy::eaf_figures {p op} {
+    foreach key {n1_v n2_v x_v nut_v kb ibk ib1_a fold_a gmp_s gds_s cgg_f ipass_a rscale vin} {
+        if {![dict exists $op $key]} {
+            error "loopstudy: the operating point holds no $key"
+        }
+        set $key [dict get $op $key]
+    }
+    set rs [expr {[dict get $p rs] * $rscale}]
+    set rok [expr {[dict get $p rok] * $rscale}]
+    set i9 [expr {[dict get $p i2] * exp(min(($n1_v - [dict get $p vn1]) / $nut_v, 5))}]
+    set i_rs [expr {($x_v - $n2_v) / $rs}]
+    set i_mk1 [expr {[dict get $p ik1] * $ibk - $i_rs}]
+    if {$i_mk1 <= 0} {
+        error "loopstudy: MK1 carries no current at this operating point"
+    }
+    set gm_mk1 [expr {$i_mk1 / $nut_v}]
+    set gmk1 [expr {1.0 / ($rs + 1.0 / $gm_mk1)}]
+    set i_r2 [expr {$i9 - [dict get $p ip2] * $kb - $i_rs}]
+    set r2 [expr {$i_r2 > 0 ? ($vin - $n2_v) / $i_r2 : {}}]
+    return [dict create i9 $i9 gm2 [expr {$i9 / $nut_v}] i_rs $i_rs i_mk1 $i_mk1 gm_mk1 $gm_mk1 \
+        gmk1 $gmk1 gain_k [expr {$gmk1 * $rok}] rok $rok rs $rs i_r2 $i_r2 r2 $r2 \
+        gm1 [expr {$ib1_a / (2 * $nut_v)}] ro1 [expr {[dict get $p va1] / max($fold_a, 1e-15)}] \
+        fold $fold_a gmf [expr {[dict get $p mf] * $i9 / $nut_v}] imf [expr {[dict get $p mf] * $i9}] \
+        rop [expr {1.0 / ($gds_s + 1.0 / (480e3 * $rscale))}] gmp $gmp_s cgg $cgg_f ipass $ipass_a]
+}
+
+# Crossover by equation (10) of the reference paper for a (d) operating
+# point, in MHz: gmI gmp Rop beta / (2 pi Ck gmk1 Rok), with gmk1 Rok the EAF
+# branch's gain from n2 to nk
+proc loopstudy::equation10 {p figures} {
+    set beta [expr {200.0 / 480.0}]
+    set ck [dict get $p ck]
+    set gain [dict get $figures gain_k]
+    if {$ck <= 0 || $gain <= 0} {
+        error "loopstudy: equation (10) needs Ck and an EAF gain above zero"
+    }
+    return [expr {[dict get $figures gm1] * [dict get $figures gmp] * [dict get $figures rop] * $beta \
+        / (2 * 3.14159265358979 * $ck * $gain) / 1e6}]
+}
+
+# The ratio of the larger to the smaller of two positive values
+proc loopstudy::spread {first second} {
+    if {![string is double -strict $first] || ![string is double -strict $second] || $first <= 0 || $second <= 0} {
+        error "loopstudy: cannot take the spread of '$first' and '$second'"
+    }
+    return [expr {max($first, $second) / min($first, $second)}]
+}
+
+# Zero-load current of each branch of a (d) strategy at IBIAS = 1 uA, in uA,
+# from its operating point at tt, and whether the branch is mirrored from
+# IBIAS. M9 draws what R2 and M11 bring less the current in Rs, which MK2
+# already counts, and Mt1's gate is biased at n Ut / Rt1.
+proc loopstudy::budget_d {p figures} {
+    set nut 0.0336
+    return [list \
+        "feedback divider" 2.5 0 \
+        "IBIAS mirrors" 1.5 1 \
+        "first stage (M1 to M8)" [expr {2e6 * [dict get $p ifold]}] 1 \
+        "second stage, R2 and M9" [expr {1e6 * [dict get $figures i_r2]}] 0 \
+        "second stage, M11 and the cascode bias" [expr {1e6 * [dict get $p ip2] + 0.5}] 1 \
+        "EAF branch (MK2 into MK1 and Rs)" [expr {1e6 * [dict get $p ik1]}] 1 \
+        "MF" [expr {1e6 * [dict get $figures imf]}] 0 \
+        "Mt1 gate bias" [expr {1e6 * $nut / [dict get $p rt1]}] 1 \
+        "transient path, gain stage and idle" [expr {1e6 * ([dict get $p igs] + 2 * [dict get $p itr])}] 1]
+}
+
+# Equation (10) beside the loop bench for the chosen strategy at tt, at zero
+# load and 5 mA, each with the share of VIN ripple measured at tt
+proc loopstudy::equation10_checks {work} {
+    variable root
+    variable chosen
+    set corner [typical]
+    set measured [measured_shares $work [list $corner]]
+    set strategy_file [file join $root xschem study ldo_$chosen.spice]
+    set p [parameters $strategy_file]
+    set folders [dict create]
+    foreach load {0 5m} {
+        set circuit [variant $strategy_file kn2 [share_at $measured tt $load] \
+            [file join $work eq10-ldo-$load.spice]]
+        foreach {name deck} [list op [file join $root xschem study op_d.sp] loop [file join $root benches ldo loop.sp]] {
+            dict set folders $load $name [spicerun::prepare [file join $work eq10 $name-$load] \
+                [spicerun::header $corner [list iload $load rscale 1]] [circuits $circuit] $deck]
+        }
+    }
+    set all {}
+    dict for {load by_name} $folders {
+        lappend all {*}[dict values $by_name]
+    }
+    spicerun::run $all
+    set checks [dict create]
+    dict for {load by_name} $folders {
+        set op [spicerun::figures [dict get $by_name op]]
+        dict set op rscale 1.0
+        dict set op vin [dict get $corner vdd]
+        set loop [spicerun::figures [dict get $by_name loop]]
+        if {![dict exists $loop ugf_mhz]} {
+            error "loopstudy: the loop bench printed no crossover at [load_label $load]"
+        }
+        dict set checks $load [dict create hand [equation10 $p [eaf_figures $p $op]] \
+            simulated [dict get $loop ugf_mhz]]
+    }
+    return $checks
+}
+
 # Whether a simulated figure lies within a relative tolerance of its hand value
 proc loopstudy::agrees {hand simulated tolerance} {
     if {![string is double -strict $hand] || ![string is double -strict $simulated] || $hand <= 0 || $simulated <= 0} {
@@ -744,8 +1033,221 @@ proc loopstudy::agrees {hand simulated tolerance} {
     return [expr {$ratio <= 1 + $tolerance && $ratio >= 1.0 / (1 + $tolerance)}]
 }
 
+# Zero-load branch currents of a strategy at IBIAS = 1 uA, as triples of
+# branch, current in uA and whether it is mirrored from IBIAS
+proc loopstudy::budget_rows {strategy ops} {
+    variable root
+    variable measured_share
+    set strategy_file [file join $root xschem study ldo_$strategy.spice]
+    set p [parameters $strategy_file]
+    if {$strategy in $measured_share} {
+        return [budget_d $p [eaf_figures $p [dict get $ops tt 0]]]
+    }
+    set rows {}
+    foreach {branch current} [budget $p] {
+        lappend rows $branch $current [expr {$branch ne "feedback divider"}]
+    }
+    return $rows
+}
+
+# Worst figure of each row for one set of runs, as a Markdown table row
+proc loopstudy::worst_cells {results key limits corners} {
+    set verdicts [verdicts $results $key $limits $corners]
+    set cells {}
+    foreach row {pm gm psrr_10k undershoot overshoot} {
+        lassign [dict get $verdicts $row] value where holds
+        if {$value eq {}} {
+            lappend cells "not run"
+        } else {
+            lappend cells "[number $value] at $where, [expr {$holds ? "met" : "**missed**"}]"
+        }
+    }
+    return $cells
+}
+
+# The sections on the chosen strategy on the (d) macromodel
+proc loopstudy::report_d {strategy corners results limits measured ops} {
+    variable root
+    variable attempts
+    variable gmk1_ratio
+    variable share_loads
+    variable pm_reserve
+    variable mirrored_limit
+    set p [parameters [file join $root xschem study ldo_$strategy.spice]]
+    set lines {}
+
+    # Targets of the study: the rows' limits, with pm_reserve degrees held
+    # for the transistor parasitics that the macromodel lacks
+    lappend lines "## Strategy ($strategy) against the study's targets" {}
+    lappend lines "The worst figure over the nine corners and the loads of each row. The \`pm\` target holds $pm_reserve degrees above the row for the transistor parasitics that the macromodel still lacks." {}
+    lappend lines "| figure | target | worst | where | holds |"
+    lappend lines "| --- | --- | --- | --- | --- |"
+    set verdicts [verdicts $results $strategy $limits $corners]
+    foreach row {pm gm psrr_10k undershoot overshoot} {
+        set limit [dict get $limits $row]
+        if {$row eq "pm"} {
+            dict set limit min [expr {[dict get $limit min] + $pm_reserve}]
+        }
+        set bound [expr {[dict get $limit min] ne {} ? ">= [dict get $limit min]" : "<= [dict get $limit max]"}]
+        lassign [dict get $verdicts $row] value where holds note
+        set holds [expr {$value ne {} && $note eq {} && [meets $limit $value]}]
+        lappend lines "| $row | $bound | [number $value] | $where | [expr {$holds ? "yes" : "**no**"}] |"
+    }
+    set fz [eaf_figures $p [dict get $ops tt 0]]
+    set mirrored 0
+    foreach {branch current from_ibias} [budget_d $p $fz] {
+        if {$from_ibias} {
+            set mirrored [expr {$mirrored + $current}]
+        }
+    }
+    lappend lines "| mirrored branches at IBIAS 1 uA (uA) | <= $mirrored_limit | [format %.2f $mirrored] | zero load, tt | [expr {$mirrored <= $mirrored_limit ? "yes" : "**no**"}] |" {}
+
+    lappend lines "## How strategy ($strategy) meets the fourth review's rules" {}
+    lappend lines "- n1 carries c1 = [si_text [dict get $p c1]]F besides Ck, Ct1 and the EAF branch (rule on n1, U1)."
+    lappend lines "- MK1 is a PMOS common-gate device. Its source x sits [si_text [dict get $p vx]]V below VIN whatever the load, and Rs ([si_text [dict get $p rs]]ohm) carries the difference between n2 and x into it, so MK1 senses n2 against VIN on DC-coupled nodes. The gain from n2 to nk is Rok/Rs, and gmk1 is modelled as the branch's transconductance from n2, 1/(Rs + 1/gm(MK1)), with gm(MK1) at the current that MK1 really carries. MF is a copy of M9 at [dict get $p mf] times its width, so its gate is n1, a DC-coupled node whose level moves by tens of millivolts over the load (U2)."
+    lappend lines "- The transient path's gain stage drives [si_text [dict get $p cgs]]F of output-pair gate from its own [si_text [dict get $p igs]]A at IBIAS 1 uA, and slews at that current (U3). The study idles the pull-up at [si_text [dict get $p itr]]A, which a pull-up at L 0.35 um holds hot."
+    lappend lines "- kn2, the share of a VIN ripple on n2, is measured at 10 kHz on the transistor-level second stage (\`xschem/study/second_stage.sp\`) at every corner at 0 and 5 mA, and each run uses the share of its corner and load, or the smaller of the two between them (U4)."
+    lappend lines "- Each folding sink rises by [dict get $p kfs] of the tail's boost, so the cascode branches keep their zero-load current at 5 mA (U5). With na = [si_text [dict get $p na]] the tail is not boosted in this strategy." {}
+
+    lappend lines "### Share of a VIN ripple on n2" {}
+    lappend lines "From the transistor-level second stage (M9 with its cascode, R2 as 600 kohm of \`res_high_po\`, M11 off in this deck, Rs to x, the hold-off switch off, the kit pass device and Cm), with n1 set so that the pass device carries the load and the divider's 2.5 uA."
+    lappend lines "M11 is left out of the deck because its output resistance is tens of megohms, and the rule asks for 0.9 or more." {}
+    lappend lines "| corner | share at 0 | n2 at 0 (V) | share at 5 mA | n2 at 5 mA (V) |"
+    lappend lines "| --- | --- | --- | --- | --- |"
+    set least {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set cells {}
+        foreach load $share_loads {
+            set share [dict get $measured $name $load share]
+            lappend cells [format %.3f $share] [format %.3f [dict get $measured $name $load n2]]
+            if {$least eq {} || $share < [lindex $least 0]} {
+                set least [list $share "$name [load_label $load]"]
+            }
+        }
+        lappend lines "| $name | [join $cells { | }] |"
+    }
+    lappend lines {} "The smallest share is [format %.3f [lindex $least 0]] at [lindex $least 1][expr {[lindex $least 0] < 0.9 ? ", **below 0.9**" : ""}]." {}
+
+    lappend lines "### Operating points" {}
+    lappend lines "Node levels of the macromodel at 0 and 5 mA, the folding branch at 5 mA, and MK1 at both loads. gmk1 is the EAF branch's transconductance from n2. A spread of gmk1 above $gmk1_ratio between 0 and 5 mA is marked." {}
+    lappend lines "| corner | n1 (V) | n2 (V) | nk (V) | folding branch at 5 mA (uA) | I(MK1) (uA) | gm(MK1) spread | gmk1 (uS) | gmk1 spread |"
+    lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    set worst_spread {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set zero [dict get $ops $name 0]
+        set full [dict get $ops $name 5m]
+        set fz [eaf_figures $p $zero]
+        set ff [eaf_figures $p $full]
+        set device [spread [dict get $fz gm_mk1] [dict get $ff gm_mk1]]
+        set branch [spread [dict get $fz gmk1] [dict get $ff gmk1]]
+        if {$worst_spread eq {} || $branch > [lindex $worst_spread 0]} {
+            set worst_spread [list $branch $name]
+        }
+        set cells {}
+        foreach key {n1_v n2_v nk_v} {
+            lappend cells "[format %.3f [dict get $zero $key]] to [format %.3f [dict get $full $key]]"
+        }
+        lappend cells [format %.3f [expr {1e6 * [dict get $full fold_a]}]]
+        lappend cells "[format %.3f [expr {1e6 * [dict get $fz i_mk1]}]] to [format %.3f [expr {1e6 * [dict get $ff i_mk1]}]]"
+        lappend cells [format %.2f $device]
+        lappend cells "[format %.3f [expr {1e6 * [dict get $fz gmk1]}]] to [format %.3f [expr {1e6 * [dict get $ff gmk1]}]]"
+        lappend cells "[format %.3f $branch][expr {$branch > $gmk1_ratio ? " **over $gmk1_ratio**" : ""}]"
+        lappend lines "| $name | [join $cells { | }] |"
+    }
+    lappend lines {} "The largest spread of gmk1 is [format %.3f [lindex $worst_spread 0]] at [lindex $worst_spread 1]." {}
+
+    lappend lines "## Targets of strategy ($strategy) at tt" {}
+    lappend lines "Each device group of the schematic at tt, from the macromodel's operating point at zero load and at 5 mA. Values carry SPICE scale suffixes (u for micro, meg for mega)." {}
+    lappend lines "| group | figure | at 0 | at 5 mA |"
+    lappend lines "| --- | --- | --- | --- |"
+    set fz [eaf_figures $p [dict get $ops tt 0]]
+    set ff [eaf_figures $p [dict get $ops tt 5m]]
+    set ib1z [dict get $ops tt 0 ib1_a]
+    set ib1f [dict get $ops tt 5m ib1_a]
+    foreach {group figure key unit} {
+        "first stage M1 to M8" "gmI" gm1 S
+        "first stage M1 to M8" "folding branch current" fold A
+        "first stage M1 to M8" "output resistance at n1" ro1 ohm
+        "second stage M9, M10" "gmII" gm2 S
+        "second stage M9, M10" "M9 current" i9 A
+        "second stage R2" "R2" r2 ohm
+        "pass device MPO" "gmp" gmp S
+        "pass device MPO" "Rop with the divider" rop ohm
+        "pass device MPO" "Cgg" cgg F
+        "MK1" "current" i_mk1 A
+        "MK1" "gm" gm_mk1 S
+        "EAF branch" "gmk1, 1/(Rs + 1/gm(MK1))" gmk1 S
+        "EAF branch" "gain from n2 to nk, gmk1 Rok" gain_k {}
+        "MF" "current" imf A
+        "MF" "gmf" gmf S} {
+        set a [dict get $fz $key]
+        set b [dict get $ff $key]
+        lappend lines "| $group | $figure | [expr {$a eq {} ? "-" : "[si_text $a]$unit"}] | [expr {$b eq {} ? "-" : "[si_text $b]$unit"}] |"
+    }
+    lappend lines "| first stage M1 to M8 | tail | [si_text $ib1z]A | [si_text $ib1f]A |"
+    foreach {group figure value} [list \
+        "first stage M1 to M8" "capacitance at n1" "[si_text [dict get $p c1]]F" \
+        "second stage M11" "current at IBIAS 1 uA" "[si_text [dict get $p ip2]]A" \
+        "MK2" "current at IBIAS 1 uA" "[si_text [dict get $p ik1]]A" \
+        "EAF branch" "Rs, Rok (res_xhigh_po)" "[si_text [dict get $p rs]]ohm, [si_text [dict get $p rok]]ohm" \
+        "EAF branch" "Ck (MIM), Rk (res_high_po, w 0.35 um)" "[si_text [dict get $p ck]]F, l [dict get $p rk] um" \
+        "Cm" "value (MIM)" "[si_text [dict get $p cm]]F" \
+        "Ct1, Mt1" "Ct1 (MIM), Rt1" "[si_text [dict get $p ct1]]F, [si_text [dict get $p rt1]]ohm" \
+        "transient path" "gain stage bias, gate load" "[si_text [dict get $p igs]]A, [si_text [dict get $p cgs]]F" \
+        "transient path" "output pair idle, peak" "[si_text [dict get $p itr]]A, [si_text [dict get $p itrmax]]A"] {
+        lappend lines "| $group | $figure | $value | $value |"
+    }
+    lappend lines {}
+
+    set total 0
+    set mirrored 0
+    foreach {branch current from_ibias} [budget_d $p $fz] {
+        set total [expr {$total + $current}]
+        if {$from_ibias} {
+            set mirrored [expr {$mirrored + $current}]
+        }
+    }
+    lappend lines "At IBIAS 1 uA the zero-load current is [format %.2f $total] uA, of which [format %.2f $mirrored] uA is mirrored from IBIAS (limit $mirrored_limit uA)." {}
+
+    lappend lines "## Strategy ($strategy) with Ck cut to a fifth" {}
+    set verdicts [verdicts $results "$strategy ck/5" $limits $corners]
+    lassign [dict get $verdicts pm] value where holds
+    lappend lines "With Ck at [si_text [expr {[dict get $p ck] / 5.0}]]F and nothing else changed, the worst \`pm\` over the nine corners and five loads is [number $value] degrees at $where, so the row is [expr {$holds ? "**met, and the planted fault would not be caught**" : "missed, as the planted fault must be"}]." {}
+
+    lappend lines "## Equation (10) on strategy ($strategy)" {}
+    lappend lines "Equation (10) of the reference paper at tt, gmI gmp Rop beta / (2 pi Ck gmk1 Rok), with gmk1 Rok the EAF branch's gain from n2 to nk. A crossover more than 40 % from it is a disagreement, which \`doc/ldo.md\` explains." {}
+    lappend lines "| load | equation (10) (MHz) | loop bench (MHz) | ratio | within 40 % |"
+    lappend lines "| --- | --- | --- | --- | --- |"
+    foreach load {0 5m} figures [list $fz $ff] {
+        set hand [equation10 $p $figures]
+        set loop [dict get $results $strategy tt loop $load]
+        set simulated [expr {[dict exists $loop ugf_mhz] ? [dict get $loop ugf_mhz] : {}}]
+        if {$simulated eq {}} {
+            lappend lines "| [load_label $load] | [format %.3g $hand] | none | - | **no** |"
+            continue
+        }
+        lappend lines "| [load_label $load] | [format %.3g $hand] | [format %.3g $simulated] | [format %.2f [expr {$simulated / $hand}]] | [expr {[agrees $hand $simulated 0.4] ? "yes" : "**no**"}] |"
+    }
+    lappend lines {}
+
+    lappend lines "## Attempts at strategy ($strategy)" {}
+    lappend lines "Each attempt is strategy ($strategy) with the changes named, run on the same benches at every corner without the pole search. The chosen values are the first row." {}
+    lappend lines "| attempt | pm | gm | psrr_10k | undershoot | overshoot |"
+    lappend lines "| --- | --- | --- | --- | --- | --- |"
+    lappend lines "| chosen | [join [worst_cells $results $strategy $limits $corners] { | }] |"
+    set n 0
+    foreach {label changes} $attempts {
+        incr n
+        lappend lines "| $n: $label ([join $changes {, }]) | [join [worst_cells $results "$strategy attempt $n" $limits $corners] { | }] |"
+    }
+    lappend lines {}
+    return $lines
+}
+
 # The report, in Markdown
-proc loopstudy::report {corners runs scale results failures undecided limits hand shares targets out} {
+proc loopstudy::report {corners runs scale results failures undecided limits hand shares targets measured ops out} {
     variable root
     variable loads
     variable psrr_loads
@@ -756,7 +1258,7 @@ proc loopstudy::report {corners runs scale results failures undecided limits han
     set lines {}
     lappend lines "# LDO loop study" {}
     lappend lines "Generated by \`make loopstudy\` (tools/loopstudy.tcl) from the macromodels in \`xschem/study/\`. Do not edit it by hand." {}
-    lappend lines "Each strategy is the macromodel \`ldo_macro\` with its own parameters, around the kit pass device (\`pfet_01v8\`, W 560 um, L 0.18 um) with 100 pF at VOUT. The benches are the LDO's own \`loop\`, \`psrr\` and \`load_step\` decks, and the pole-zero deck opens the loop at VSENSE. The divider and Rk follow the IBIAS of each corner, as a \`res_xhigh_po\` resistor with its declared coefficient does." {}
+    lappend lines "Strategies (a) to (c) are the macromodel \`ldo_macro\` (\`xschem/study/macro.spice\`) with their own parameters, and strategy (d) is \`ldo_macro_d\` (\`xschem/study/macro_d.spice\`), each around the kit pass device (\`pfet_01v8\`, W 560 um, L 0.18 um) with 100 pF at VOUT. The benches are the LDO's own \`loop\`, \`psrr\` and \`load_step\` decks, and the pole-zero deck opens the loop at VSENSE. The divider follows the IBIAS of each corner, as a \`res_xhigh_po\` resistor with its declared coefficient does, and so do Rk in (a) to (c) and Rs and Rok in (d). In (d), R2 and Rk are kit \`res_high_po\` segments, which keep their own temperature coefficients." {}
 
     lappend lines "## Corners" {}
     lappend lines "| corner | process | VIN (V) | temperature (C) | IBIAS (uA) | divider and Rk scale |"
@@ -794,16 +1296,16 @@ proc loopstudy::report {corners runs scale results failures undecided limits han
             lassign [dict get $verdicts $row] value where holds
             append line " [number $value] at $where, [expr {$holds ? "met" : "**missed**"}] |"
         }
-        lassign [dict get $verdicts rhp] count undecided holds
+        lassign [dict get $verdicts rhp] count open_searches holds
         if {$count > 0} {
             append line " $count, **disqualified** |"
-        } elseif {$undecided > 0} {
-            append line " 0, **$undecided undecided** |"
+        } elseif {$open_searches > 0} {
+            append line " 0, **$open_searches undecided** |"
         } else {
             append line " 0 |"
         }
         set total 0
-        foreach {branch current} [budget [parameters $macro [file join $root xschem study ldo_$strategy.spice]]] {
+        foreach {branch current mirrored} [budget_rows $strategy $ops] {
             set total [expr {$total + $current}]
         }
         append line " [format %.1f $total] |"
@@ -826,6 +1328,10 @@ proc loopstudy::report {corners runs scale results failures undecided limits han
     }
     lappend lines {}
 
+    variable measured_share
+    if {$chosen in $measured_share} {
+        lappend lines {*}[report_d $chosen $corners $results $limits $measured $ops]
+    } else {
     lappend lines "## Targets of strategy ($chosen)" {}
     lappend lines "Each stage of the chosen strategy at tt, from the macromodel's operating point at zero load and at 5 mA. The output of the pass device is VOUT with the divider, and its capacitance is the 100 pF load." {}
     lappend lines "Values carry SPICE scale suffixes (u for micro, meg for mega)." {}
@@ -844,6 +1350,7 @@ proc loopstudy::report {corners runs scale results failures undecided limits han
         lappend lines "| $label | [join $cells { | }] |"
     }
     lappend lines {}
+    }
 
     lappend lines "## How VIN ripple reaches n2" {}
     lappend lines "Supply rejection at 10 kHz of strategy ($chosen) at tt when the node to which the second stage's output resistance returns carries only a share (kn2) of the VIN ripple, with the operating point unchanged. With kn2 = 1 the pass gate follows VIN and only the pass device's gds lets the ripple through." {}
@@ -869,7 +1376,7 @@ proc loopstudy::report {corners runs scale results failures undecided limits han
         }
         lappend lines "## Strategy ($strategy)" {}
         lappend lines "[heading $strategy]." {}
-        set p [parameters $macro $strategy_file]
+        set p [parameters $strategy_file]
         set names {}
         dict for {name value} $p {
             lappend names "$name = [si_text $value]"
@@ -881,7 +1388,7 @@ proc loopstudy::report {corners runs scale results failures undecided limits han
         lappend lines "| --- | --- | --- |"
         set total 0
         set worst_total 0
-        foreach {branch current} [budget $p] {
+        foreach {branch current mirrored} [budget_rows $strategy $ops] {
             set worst [expr {$current * $factor}]
             set total [expr {$total + $current}]
             set worst_total [expr {$worst_total + $worst}]
@@ -982,7 +1489,7 @@ proc loopstudy::main {argv} {
     }
     set limits [limits [file join $root signoff ldo.limits.toml]]
     file delete -force $work
-    lassign [prepare $work] corners runs scale
+    lassign [prepare $work] corners runs scale measured
     set folders {}
     dict for {strategy by_corner} $runs {
         dict for {corner by_bench} $by_corner {
@@ -997,8 +1504,15 @@ proc loopstudy::main {argv} {
     set hand [hand_checks $work $hand_strategy]
     set shares [sensitivity $work]
     variable chosen
-    set targets [targets $work $chosen]
-    report $corners $runs $scale $results $failures $undecided $limits $hand $shares $targets $out
+    variable measured_share
+    set targets {}
+    set ops {}
+    if {$chosen in $measured_share} {
+        set ops [operating_points $work $chosen $corners $scale $measured]
+    } else {
+        set targets [targets $work $chosen]
+    }
+    report $corners $runs $scale $results $failures $undecided $limits $hand $shares $targets $measured $ops $out
     foreach line [concat $failures $undecided] {
         puts "loopstudy: $line"
     }

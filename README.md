@@ -26,7 +26,8 @@ tclsh with tcltest and tcllib's json, Python 3 with the `klayout` module, GNU
 make, and `signoff`. `.ci/run` installs the Debian packages of any that are
 missing, and the `klayout` module from PyPI; `signoff` and the kit come with the
 machine.
-The loop study also needs gnuplot for its plots (Debian's `gnuplot-nox`).
+The loop study also needs gnuplot for its plots (Debian's `gnuplot-nox`), which
+`make loopstudy` installs when it is missing.
 
 ## Commands
 
@@ -36,7 +37,7 @@ On a fresh machine, from the repository root:
     make test     # unit tests, the sweep and its sign-off; this is what CI runs
 
 `make loopstudy` regenerates the loop study report and its plots; it runs
-outside CI, in about two minutes on 8 cores.
+outside CI, in about five minutes on 8 cores.
 
 `bash .ci/run` does what CI does: it checks the tools, runs `make test` with an
 empty HOME and prints `signoff/pending`.
