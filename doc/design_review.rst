@@ -540,10 +540,11 @@ study now chooses. Each of them is judged again at transistor level once the LDO
        more. The study runs with the share measured on the transistor-level stage at every corner,
        at 0 and 5 mA.
      - The transistor-level deck of the second stage exists (``xschem/study/second_stage.sp``,
-       M9 with its cascode, R2 as 597 um of ``res_high_po`` and Rs to MK1's source). The loop
-       study runs it at the nine corners at 0 and 5 mA, measures the share of VIN ripple on n2 at
-       10 kHz and uses it in the runs of strategy (d). The smallest share is 0.983 (sf_cold,
-       5 mA), and the worst ``psrr_10k`` of (d) is -40.7 dB (ff_hot, zero load). The ``psrr_10k`` row on the
+       M9 with its cascode, R2 as 597 um of ``res_high_po``, the source M11 and Rs to MK1's
+       source). The loop study runs it at the nine corners at 0 and 5 mA, measures the share of
+       VIN ripple on n2 at 10 kHz and uses it in the runs of strategy (d). The smallest share is
+       0.971 (sf_cold, 5 mA), and the worst ``psrr_10k`` of (d) is -40.6 dB (ss_hot, 5 mA). The
+       ``psrr_10k`` row on the
        transistor-level LDO waits on ``unbuilt:ldo:schematic`` and ``unbuilt:ldo:layout``, and the
        share in the operating-point table of the hand analysis on ``unbuilt:ldo:hand_analysis``.
      - partly

@@ -354,17 +354,15 @@ proc loopstudy::measured_shares {work corners} {
     variable root
     variable share_loads
     set folders [dict create]
-    set all {}
     foreach corner $corners {
         set name [dict get $corner name]
         foreach load $share_loads {
             set folder [spicerun::prepare [file join $work second_stage $name $load] \
                 [spicerun::header $corner [list iload $load]] {} [file join $root xschem study second_stage.sp]]
             dict set folders $name $load $folder
-            lappend all $folder
         }
     }
-    spicerun::run $all
+    run_nested $folders
     set shares [dict create]
     dict for {name by_load} $folders {
         dict for {load folder} $by_load {
@@ -787,6 +785,15 @@ proc loopstudy::variant {strategy_file name value path} {
     return $path
 }
 
+# Runs every folder of a dict of dicts of run folders
+proc loopstudy::run_nested {folders} {
+    set all {}
+    dict for {key inner} $folders {
+        lappend all {*}[dict values $inner]
+    }
+    spicerun::run $all
+}
+
 # A copy of a strategy with several parameters changed, each given as
 # name=value
 proc loopstudy::variants {strategy_file changes path} {
@@ -816,11 +823,7 @@ proc loopstudy::sensitivity {work} {
                 [file join $root benches ldo psrr.sp] $load]
         }
     }
-    set all {}
-    dict for {share by_load} $folders {
-        lappend all {*}[dict values $by_load]
-    }
-    spicerun::run $all
+    run_nested $folders
     set table [dict create]
     dict for {share by_load} $folders {
         dict for {load folder} $by_load {
@@ -884,7 +887,6 @@ proc loopstudy::operating_points {work strategy corners scale shares} {
     variable share_loads
     set strategy_file [file join $root xschem study ldo_$strategy.spice]
     set folders [dict create]
-    set all {}
     foreach corner $corners {
         set name [dict get $corner name]
         foreach load $share_loads {
@@ -899,10 +901,9 @@ proc loopstudy::operating_points {work strategy corners scale shares} {
                 [spicerun::header $corner [list iload $load rscale [dict get $scale $name]]] \
                 [circuits $circuit] [file join $root xschem study op_d.sp]
             dict set folders $name $load $folder
-            lappend all $folder
         }
     }
-    spicerun::run $all
+    run_nested $folders
     set ops [dict create]
     foreach corner $corners {
         set name [dict get $corner name]
@@ -1004,11 +1005,7 @@ proc loopstudy::equation10_checks {work} {
                 [spicerun::header $corner [list iload $load rscale 1]] [circuits $circuit] $deck]
         }
     }
-    set all {}
-    dict for {load by_name} $folders {
-        lappend all {*}[dict values $by_name]
-    }
-    spicerun::run $all
+    run_nested $folders
     set checks [dict create]
     dict for {load by_name} $folders {
         set op [spicerun::figures [dict get $by_name op]]
@@ -1110,8 +1107,7 @@ proc loopstudy::report_d {strategy corners results limits measured ops} {
     lappend lines "- Each folding sink rises by [dict get $p kfs] of the tail's boost, so the cascode branches keep their zero-load current at 5 mA (U5). With na = [si_text [dict get $p na]] the tail is not boosted in this strategy." {}
 
     lappend lines "### Share of a VIN ripple on n2" {}
-    lappend lines "From the transistor-level second stage (M9 with its cascode, R2 as 600 kohm of \`res_high_po\`, M11 off in this deck, Rs to x, the hold-off switch off, the kit pass device and Cm), with n1 set so that the pass device carries the load and the divider's 2.5 uA."
-    lappend lines "M11 is left out of the deck because its output resistance is tens of megohms, and the rule asks for 0.9 or more." {}
+    lappend lines "From the transistor-level second stage (M9 with its cascode, R2 as 600 kohm of \`res_high_po\`, the source M11, Rs to x, the hold-off switch off, the kit pass device and Cm), with n1 set so that the pass device carries the load and the divider's 2.5 uA. The rule asks for a share of 0.9 or more." {}
     lappend lines "| corner | share at 0 | n2 at 0 (V) | share at 5 mA | n2 at 5 mA (V) |"
     lappend lines "| --- | --- | --- | --- | --- |"
     set least {}

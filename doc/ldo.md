@@ -39,7 +39,7 @@ specification and at iload 0, 10 uA, 100 uA, 1 mA and 5 mA.
 | (a) | the paper's fixed EAF compensation, MK1 and MF coupled from n2 through capacitors | 44.3, ff_cold at 100 uA | -49.5 | 78 / 91 |
 | (b) | (a) with the first stage and the EAF branch biased from a replica of MPO | 45.4, ff_cold at 100 uA | -52.1 | 78 / 90 |
 | (c) | VOUT dominant at light load, no EAF branch and no Cm | 53.0, ff_cold at 10 uA | -43.3 | 92 / 97 |
-| (d) | every element of the paper, under the fourth review's five rules | 51.6, ff_cold at 100 uA | -40.7 | 102 / 79 |
+| (d) | every element of the paper, under the fourth review's five rules | 51.6, ff_cold at 100 uA | -40.6 | 102 / 79 |
 
 We build strategy (d). Strategies (a) and (b) couple MK1 and MF through a capacitor and a gigohm,
 which the fourth review ruled out (U2), and (b) meets `pm` with 0.4 degrees to spare before any of
@@ -120,15 +120,15 @@ stage, whose gain (gmII times R2 in parallel with Rs) is 35 at zero load and 50 
 | --- | --- | --- | --- |
 | pm | 50 degrees or more (45 plus 5 held for parasitics) | 51.6 | ff_cold, 100 uA |
 | gm | 10 dB or more | 13.0 | ff_cold, 100 uA |
-| psrr_10k | -40 dB or better, at 0 and 5 mA | -40.7 | ff_hot, 0 |
+| psrr_10k | -40 dB or better, at 0 and 5 mA | -40.6 | ss_hot, 5 mA |
 | undershoot | 150 mV or less | 102.1 | ss_hot |
 | overshoot | 150 mV or less | 78.7 | ss_hot |
 | mirrored branches at IBIAS 1 uA | 16 uA or less | 11.0 | zero load, tt |
 
-Every target is met, with 0.7 dB of supply rejection to spare at ff_hot and zero load. That is the
+Every target is met, with 0.6 dB of supply rejection to spare at ss_hot and 5 mA. That is the
 row to watch at transistor level. The share of the VIN ripple on n2 comes from the transistor-level
 second stage (`xschem/study/second_stage.sp`) at each corner at 0 and 5 mA, and its smallest
-value is 0.983, at sf_cold and 5 mA. The report's sensitivity table shows that a share of 0.9
+value is 0.971, at sf_cold and 5 mA. The report's sensitivity table shows that a share of 0.9
 would cost about 2 dB at tt. The stretch row `psrr_1m` (-20 dB) is missed at 5 mA, where (d)
 gives -2.6 to -11.3 dB.
 
@@ -145,7 +145,7 @@ nine corners. The ones that teach something:
 | 1 | the values of (b): Cm 0.625 pF, Ct1 1 pF with 1 Mohm, Rk 100 kohm, a 0.4 uA tail, no M11 | -11.5 | -33.2 |
 | 2 | no M11 | 25.8 | -25.9 |
 | 3 | M11 at 1.5 uA, Ct1 3 pF | 46.2 | -40.4 |
-| 4 | MF at half of M9, Ct1 4 pF, MK2 at 1.2 uA | 49.6 | -41.1 |
+| 4 | MF at half of M9, Ct1 4 pF, MK2 at 1.2 uA | 49.6 | -41.0 |
 | 6 | Ck 16 pF | 51.8 | -38.4 |
 
 A larger Ck lowers the crossover at light load, which helps the zero-load margin and costs supply
@@ -223,8 +223,8 @@ undecided. Every point of (c) and (d) decided.
 ## Open items
 
 - Every figure here is the macromodel's. The transistor-level LDO must meet the same rows, and the
-  elements above are targets for it, not a design yet. The riskiest are the 0.7 dB of supply
-  rejection at ff_hot and zero load, and MK1's source holding its level while Rs carries up to
+  elements above are targets for it, not a design yet. The riskiest are the 0.6 dB of supply
+  rejection at ss_hot and 5 mA, and MK1's source holding its level while Rs carries up to
   0.65 uA of the load's change.
 - The macromodel's Ck, Cm and Ct1 are ideal capacitors, so the cap corners do not move them yet.
 - Mismatch is not in the macromodel, so the `pm_mc` and `psrr_10k_mc` rows are not studied.

@@ -27,7 +27,7 @@ The worst figure of each row over the study points, and whether it holds. Loops 
 | (a) | 44.3 at ff_cold 100 uA, **missed** | 15.9 at ff_cold 100 uA, met | -49.5 at ss_hot 5 mA, met | 78.1 at fs_hot 0, met | 90.6 at ss_hot 0, met | 0, **4 undecided** | 8.2 |
 | (b) | 45.4 at ff_cold 100 uA, met | 15.8 at ff_cold 100 uA, met | -52.1 at ss_cold 0, met | 77.6 at fs_hot 0, met | 90.0 at ss_hot 0, met | 0, **2 undecided** | 8.1 |
 | (c) | 53.0 at ff_cold 10 uA, met | 13.9 at ff_cold 10 uA, met | -43.3 at ff_hot 0, met | 92.1 at fs_hot 0, met | 96.8 at fs_hot 0, met | 0 | 7.6 |
-| (d) | 51.6 at ff_cold 100 uA, met | 13.0 at ff_cold 100 uA, met | -40.7 at ff_hot 0, met | 102.1 at ss_hot 0, met | 78.7 at ss_hot 0, met | 0 | 18.3 |
+| (d) | 51.6 at ff_cold 100 uA, met | 13.0 at ff_cold 100 uA, met | -40.6 at ss_hot 5 mA, met | 102.1 at ss_hot 0, met | 78.7 at ss_hot 0, met | 0 | 18.3 |
 
 ## Hand checks
 
@@ -48,7 +48,7 @@ The worst figure over the nine corners and the loads of each row. The `pm` targe
 | --- | --- | --- | --- | --- |
 | pm | >= 50 | 51.6 | ff_cold 100 uA | yes |
 | gm | >= 10 | 13.0 | ff_cold 100 uA | yes |
-| psrr_10k | <= -40 | -40.7 | ff_hot 0 | yes |
+| psrr_10k | <= -40 | -40.6 | ss_hot 5 mA | yes |
 | undershoot | <= 150 | 102.1 | ss_hot 0 | yes |
 | overshoot | <= 150 | 78.7 | ss_hot 0 | yes |
 | mirrored branches at IBIAS 1 uA (uA) | <= 16 | 11.02 | zero load, tt | yes |
@@ -63,22 +63,21 @@ The worst figure over the nine corners and the loads of each row. The `pm` targe
 
 ### Share of a VIN ripple on n2
 
-From the transistor-level second stage (M9 with its cascode, R2 as 600 kohm of `res_high_po`, M11 off in this deck, Rs to x, the hold-off switch off, the kit pass device and Cm), with n1 set so that the pass device carries the load and the divider's 2.5 uA.
-M11 is left out of the deck because its output resistance is tens of megohms, and the rule asks for 0.9 or more.
+From the transistor-level second stage (M9 with its cascode, R2 as 600 kohm of `res_high_po`, the source M11, Rs to x, the hold-off switch off, the kit pass device and Cm), with n1 set so that the pass device carries the load and the divider's 2.5 uA. The rule asks for a share of 0.9 or more.
 
 | corner | share at 0 | n2 at 0 (V) | share at 5 mA | n2 at 5 mA (V) |
 | --- | --- | --- | --- | --- |
-| tt | 0.998 | 1.304 | 0.994 | 0.761 |
-| ss_cold | 0.996 | 0.845 | 0.989 | 0.397 |
-| ss_hot | 0.998 | 1.297 | 0.995 | 0.656 |
-| ff_cold | 0.997 | 1.319 | 0.989 | 0.878 |
-| ff_hot | 0.999 | 1.787 | 0.996 | 1.139 |
-| sf_cold | 0.995 | 0.816 | 0.983 | 0.370 |
-| fs_cold | 0.997 | 0.961 | 0.992 | 0.514 |
-| sf_hot | 0.998 | 1.645 | 0.996 | 1.007 |
-| fs_hot | 0.999 | 1.788 | 0.997 | 1.145 |
+| tt | 0.997 | 1.304 | 0.992 | 0.761 |
+| ss_cold | 0.995 | 0.845 | 0.984 | 0.397 |
+| ss_hot | 0.998 | 1.297 | 0.994 | 0.656 |
+| ff_cold | 0.994 | 1.319 | 0.984 | 0.878 |
+| ff_hot | 0.999 | 1.787 | 0.994 | 1.139 |
+| sf_cold | 0.992 | 0.816 | 0.971 | 0.370 |
+| fs_cold | 0.995 | 0.962 | 0.988 | 0.514 |
+| sf_hot | 0.998 | 1.645 | 0.994 | 1.007 |
+| fs_hot | 0.999 | 1.788 | 0.996 | 1.145 |
 
-The smallest share is 0.983 at sf_cold 5 mA.
+The smallest share is 0.971 at sf_cold 5 mA.
 
 ### Operating points
 
@@ -151,14 +150,14 @@ Each attempt is strategy (d) with the changes named, run on the same benches at 
 
 | attempt | pm | gm | psrr_10k | undershoot | overshoot |
 | --- | --- | --- | --- | --- | --- |
-| chosen | 51.6 at ff_cold 100 uA, met | 13.0 at ff_cold 100 uA, met | -40.7 at ff_hot 0, met | 102.1 at ss_hot 0, met | 78.7 at ss_hot 0, met |
+| chosen | 51.6 at ff_cold 100 uA, met | 13.0 at ff_cold 100 uA, met | -40.6 at ss_hot 5 mA, met | 102.1 at ss_hot 0, met | 78.7 at ss_hot 0, met |
 | 1: the values of strategy (b): Cm 0.625 pF, Ct1 1 pF with Rt1 1 Mohm, Rk 100 kohm, a 0.4 uA tail and no M11 (cm=0.625p, ct1=1p, rt1=1meg, rk=100, i1=0.4u, ip2=0) | -11.5 at sf_cold 100 uA, **missed** | -2.8 at sf_cold 100 uA, **missed** | -33.2 at ff_hot 0, **missed** | 78.9 at ss_hot 0, met | 83.7 at sf_cold 0, met |
 | 2: no M11 beside R2 (ip2=0) | 25.8 at fs_hot 0, **missed** | 17.6 at ff_cold 100 uA, met | -25.9 at ff_hot 0, **missed** | 115.8 at ss_hot 0, met | 124.6 at ss_hot 0, met |
 | 3: M11 at 1.5 uA with Ct1 3 pF (ip2=1.5u, ct1=3p) | 46.2 at fs_cold 10 uA, met | 13.7 at ff_cold 100 uA, met | -40.4 at ff_hot 0, met | 105.1 at ss_hot 0, met | 79.8 at ss_hot 0, met |
-| 4: MF at half the width of M9, Ct1 4 pF and MK2 at 1.2 uA (mf=0.5, ct1=4p, ik1=1.2u) | 49.6 at fs_hot 0, met | 13.2 at ff_cold 100 uA, met | -41.1 at ss_hot 5 mA, met | 109.7 at ss_hot 0, met | 79.2 at ss_hot 0, met |
-| 5: M11 at 2.5 uA with Rt1 130 kohm (ip2=2.5u, rt1=130k) | 51.6 at ff_cold 100 uA, met | 13.3 at ff_cold 100 uA, met | -40.9 at ss_hot 5 mA, met | 99.5 at ss_hot 0, met | 77.4 at ss_hot 0, met |
+| 4: MF at half the width of M9, Ct1 4 pF and MK2 at 1.2 uA (mf=0.5, ct1=4p, ik1=1.2u) | 49.6 at fs_hot 0, met | 13.2 at ff_cold 100 uA, met | -41.0 at ss_hot 5 mA, met | 109.7 at ss_hot 0, met | 79.2 at ss_hot 0, met |
+| 5: M11 at 2.5 uA with Rt1 130 kohm (ip2=2.5u, rt1=130k) | 51.6 at ff_cold 100 uA, met | 13.3 at ff_cold 100 uA, met | -40.8 at ss_hot 5 mA, met | 99.5 at ss_hot 0, met | 77.4 at ss_hot 0, met |
 | 6: Ck 16 pF (ck=16p) | 51.8 at ff_cold 100 uA, met | 13.0 at ff_cold 100 uA, met | -38.4 at ss_hot 5 mA, **missed** | 102.1 at ss_hot 0, met | 100.0 at ss_hot 0, met |
-| 7: a fifth of the transient current into n1 (trn1=0.2) | 51.8 at ff_cold 100 uA, met | 13.0 at ff_cold 100 uA, met | -40.7 at ff_hot 0, met | 540.4 at tt 0, **missed** | 766.2 at ff_cold 0, **missed** |
+| 7: a fifth of the transient current into n1 (trn1=0.2) | 51.8 at ff_cold 100 uA, met | 13.0 at ff_cold 100 uA, met | -40.7 at ss_hot 5 mA, met | 540.4 at tt 0, **missed** | 766.2 at ff_cold 0, **missed** |
 
 ## How VIN ripple reaches n2
 
@@ -514,15 +513,15 @@ Every branch, the divider included, goes as 1/R of `res_xhigh_po` and grows by 1
 
 | corner | psrr at 10 kHz, 0 load (dB) | psrr at 10 kHz, 5 mA (dB) | psrr at 1 MHz, 0 load (dB) | psrr at 1 MHz, 5 mA (dB) | undershoot (mV) | overshoot (mV) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | -43.7 | -43.6 | -17.8 | -6.1 | 71.7 | 61.0 |
-| ss_cold | -45.6 | -44.0 | -17.1 | -7.7 | 58.3 | 54.0 |
-| ss_hot | -43.8 | -40.7 | -17.9 | -2.6 | 102.1 | 78.7 |
-| ff_cold | -43.3 | -43.6 | -16.1 | -11.3 | 43.2 | 48.6 |
+| tt | -43.6 | -43.6 | -17.8 | -6.1 | 71.7 | 61.0 |
+| ss_cold | -45.6 | -43.9 | -17.1 | -7.7 | 58.3 | 54.0 |
+| ss_hot | -43.8 | -40.6 | -17.9 | -2.6 | 102.1 | 78.7 |
+| ff_cold | -43.3 | -43.5 | -16.1 | -11.3 | 43.2 | 48.6 |
 | ff_hot | -40.7 | -41.3 | -17.3 | -4.7 | 84.9 | 73.0 |
 | sf_cold | -43.3 | -41.9 | -16.9 | -7.6 | 58.2 | 54.3 |
-| fs_cold | -43.3 | -42.1 | -17.5 | -6.9 | 59.2 | 53.0 |
-| sf_hot | -44.5 | -44.5 | -16.9 | -5.3 | 81.8 | 73.9 |
-| fs_hot | -44.2 | -44.5 | -17.3 | -4.7 | 83.9 | 72.8 |
+| fs_cold | -43.3 | -42.0 | -17.5 | -6.9 | 59.2 | 53.0 |
+| sf_hot | -44.5 | -44.4 | -16.9 | -5.3 | 81.8 | 73.9 |
+| fs_hot | -44.3 | -44.5 | -17.3 | -4.7 | 83.9 | 72.8 |
 
 ![strategy (d), tt](loopstudy/d_bode_tt.png)
 
