@@ -15,9 +15,6 @@ namespace eval mat {
     # The kit's MOS generator centres a device on its origin, so it draws
     # W and L only in whole steps of twice the grid
     variable mos_step 0.01
-
-    # Refusals that check_mos holds for begin_cell, by command
-    variable held [dict create]
 }
 
 source [file join $mat::home rules.tcl]
@@ -209,13 +206,11 @@ proc mat::device_name {dev} {
     return $dev
 }
 
-# Kit device and size checks shared by the MOS primitives.  A W off the
-# generator's step is held and refused by begin_cell, after the command's
-# own limits on W, so that the values the refusal names lie within them.
+# Kit device and size checks shared by the MOS primitives.  The step of W
+# is checked by each command with check_w_step after its own limits on W,
+# so that the values the refusal names lie within them.
 proc mat::check_mos {cmd dev w l} {
     variable mos_step
-    variable held
-    dict unset held $cmd
     if {[info commands ::sky130::sky130_fd_pr__${dev}_draw] eq {}} {
         error "$cmd: -dev $dev is not a device of the kit"
     }
@@ -235,10 +230,17 @@ proc mat::check_mos {cmd dev w l} {
     if {[u $l] % $step} {
         error "$cmd: -l $l is off the [fmt $mos_step] um step of the kit's device generator, [nearest_on_step -l $l $step $lmin {}]"
     }
-    if {[u $w] % $step} {
-        dict set held $cmd "$cmd: -w $w is off the [fmt $mos_step] um step of the kit's device generator, [nearest_on_step -w $w $step $wmin {}]"
-    }
     return [list [snap_um $w] [snap_um $l]]
+}
+
+# A W on whole steps of the generator, refused with the nearest values
+# within low and high (no upper limit when high is empty)
+proc mat::check_w_step {cmd w low high} {
+    variable mos_step
+    set step [u $mos_step]
+    if {[u $w] % $step} {
+        error "$cmd: -w $w is off the [fmt $mos_step] um step of the kit's device generator, [nearest_on_step -w $w $step $low $high]"
+    }
 }
 
 # The nearest values of an option on a step of the given grid units within
@@ -390,12 +392,6 @@ proc mat::tap_ring {pol x1 y1 x2 y2 tw} {
 
 # Start a new, empty cell for a primitive
 proc mat::begin_cell {cmd name} {
-    variable held
-    if {[dict exists $held $cmd]} {
-        set message [dict get $held $cmd]
-        dict unset held $cmd
-        error $message
-    }
     if {[cellname list exists $name] ne "0" && [cellname list exists $name] ne {}} {
         error "$cmd: a cell named $name exists already"
     }

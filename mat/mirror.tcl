@@ -15,10 +15,6 @@ namespace eval mat::mirror {
     # what we keep in hand for the latch-up distance to the tap
     variable pad_height 0.60
     variable latchup_margin 0.3
-
-    # The kit generator centres a device on its origin, so only a finger W
-    # in whole steps of twice the grid keeps both diffusion edges on the grid
-    variable finger_step 0.01
 }
 
 proc mat::mirror {args} {
@@ -52,7 +48,7 @@ proc mat::mirror {args} {
     set fw $w
     set counts $ratio
     set wmin [lindex [rules::mos_min $dev] 0]
-    set step [u $mirror::finger_step]
+    set step [u $mat::mos_step]
     if {$centroid && [llength [lsearch -all -not [lmap n $ratio {expr {$n % 2}}] 0]]} {
         if {[u $w] % 2} {
             error "$cmd: -ratio {$ratio} has odd counts, so each unit would split into two fingers of half of -w $w um, which is off the [fmt $rules::grid] um grid, [nearest_on_step -w $w [expr {2 * $step}] [expr {2 * $wmin}] $wmax]"
@@ -62,15 +58,15 @@ proc mat::mirror {args} {
             error "$cmd: -ratio {$ratio} has odd counts, which a two-row centroid can only take by splitting each unit into two fingers of [fmt $fw] um, below the kit minimum of $wmin um for $dev"
         }
         if {[u $fw] % $step} {
-            error "$cmd: -ratio {$ratio} has odd counts, so each unit would split into two fingers of [fmt $fw] um, which is off the [fmt $mirror::finger_step] um step of the kit's device generator, [nearest_on_step -w $w [expr {2 * $step}] [expr {2 * $wmin}] $wmax]"
+            error "$cmd: -ratio {$ratio} has odd counts, so each unit would split into two fingers of [fmt $fw] um, which is off the [fmt $mat::mos_step] um step of the kit's device generator, [nearest_on_step -w $w [expr {2 * $step}] [expr {2 * $wmin}] $wmax]"
         }
         set split 1
         set counts [lmap n $ratio {expr {2 * $n}}]
     }
 
     # Whole units on the generator's step
-    if {[u $fw] % $step} {
-        error "$cmd: -w $w is off the [fmt $mirror::finger_step] um step of the kit's device generator, [nearest_on_step -w $w $step $wmin $wmax]"
+    if {!$split} {
+        check_w_step $cmd $w $wmin $wmax
     }
 
     # Units along each row

@@ -45,6 +45,7 @@ proc mat::pair {args} {
     if {$w > $wmax + 1e-9} {
         error "$cmd: -w $w is wider than [fmt $wmax] um, which would leave diffusion more than [fmt [rules::get latchup.tap_distance]] um from the body tap"
     }
+    check_w_step $cmd $w [lindex [rules::mos_min $dev] 0] $wmax
 
     set per [dict create]
     foreach letter {A B} {

@@ -46,6 +46,7 @@ proc mat::passarray {args} {
     if {$w < $wstrap - 1e-9} {
         error "$cmd: -w $w is below [fmt $wstrap] um, the finger width that holds a source and a drain strap"
     }
+    check_w_step $cmd $w $wstrap {}
     set plan [passarray::plan $cmd $dev $w $l $nf $imax]
 
     begin_cell $cmd $name
