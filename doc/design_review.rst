@@ -430,9 +430,9 @@ are not in the repository.
      - Every LDO bench runs with ``.option klu``, which took the same transient to 63.4 s with
        the same result, and transient windows stay as short as their figures allow.
        ``doc/ci_budget.md`` records the measured cost of each bench.
-     - Nothing exists yet. There is no ``signoff/ldo.toml`` to carry the KLU option, and
-       ``doc/ci_budget.md`` with its two-core run waits on ``unbuilt:doc:ci_budget``.
-     - no
+     - ``signoff/ldo.toml`` sets ``options = "klu"`` under ``[spice]``, so every LDO run uses
+       KLU. ``doc/ci_budget.md`` with its two-core run waits on ``unbuilt:doc:ci_budget``.
+     - partly
    * - T4
      - A start-up window that ends just past 50 us lets a slow exponential pass. VOUT =
        1.2 V (1 - exp(-t/10 us)) reads 1.170 V at the window end, inside the 3 % guard, and enters
@@ -457,8 +457,11 @@ are not in the repository.
      - The loop study scales the divider by the IBIAS of each corner, which carries the declared
        coefficient, and scales Rk the same way in strategies (a) to (c). In strategy (d) Rk and R2
        are ``res_high_po``, which keeps its coefficients in ngspice, while the divider, Rs and Rok
-       follow the corner's scale. The ``dc`` bench waits on ``unbuilt:ldo:bench_dc`` and the hand
-       analysis on ``unbuilt:ldo:hand_analysis``.
+       follow the corner's scale. In the schematic the divider, Rs and Rok are ``res_high_po`` too,
+       because ngspice finds nonphysical operating points with the ``res_xhigh_po`` model in the
+       loop. The ``dc`` bench (``xschem/tb/dc.sch``) therefore needs no correction, and
+       ``tests/cases/dcbench.test`` checks the divider current at -40 and 125 C against the kit's
+       declared coefficients. The hand analysis waits on ``unbuilt:ldo:hand_analysis``.
      - partly
 
 Fourth review

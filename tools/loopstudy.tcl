@@ -241,19 +241,34 @@ proc loopstudy::at_typical {folder strategy_file deck load} {
     variable ties
     return [spicerun::prepare $folder \
         [spicerun::header [typical] [list iload $load rscale 1 tie [lindex $ties 0]]] \
-        [circuits $strategy_file] $deck]
+        [circuits $strategy_file $deck] $deck]
 }
 
-# The bench's IBIAS source, and the macromodel under a strategy's parameters
+# The IBIAS source and the decks, where make netlists them from xschem/tb
 proc loopstudy::source_file {} {
     variable root
-    return [file join $root benches ldo ibias_source.spice]
+    return [file join $root build ldo tb ibias_source.spice]
 }
 
-proc loopstudy::circuits {strategy_file} {
+proc loopstudy::deck {bench} {
+    variable root
+    switch -- $bench {
+        pz { return [file join $root xschem study pz.sp] }
+        loop - psrr { return [file join $root build ldo tb $bench.spice] }
+        load_step { return [file join $root benches ldo load_step.sp] }
+    }
+    error "loopstudy: no deck for the bench $bench"
+}
+
+# The circuits that a deck needs: the IBIAS source unless the deck carries
+# its own, then the macromodel under a strategy's parameters
+proc loopstudy::circuits {strategy_file deck} {
     variable root
     variable macros
-    set files [list [source_file]]
+    set files {}
+    if {![spicerun::defines $deck ibias_source]} {
+        lappend files [source_file]
+    }
     foreach macro $macros {
         lappend files [file join $root xschem study $macro]
     }
@@ -329,8 +344,7 @@ proc loopstudy::prepare {work} {
                 }
             }
             foreach {bench load} $benches {
-                set deck [expr {$bench eq "pz" ? [file join $root xschem study pz.sp] \
-                    : [file join $root benches ldo $bench.sp]}]
+                set deck [deck $bench]
                 set folder [file join $work $folder_key $name $bench-$load]
                 set circuit $file
                 if {$own} {
@@ -339,7 +353,7 @@ proc loopstudy::prepare {work} {
                         [file join $work $folder_key $name ldo-$load.spice]]
                 }
                 set header [spicerun::header $corner [list iload $load rscale [dict get $scale $name] tie [lindex $ties 0]]]
-                spicerun::prepare $folder $header [circuits $circuit] $deck
+                spicerun::prepare $folder $header [circuits $circuit $deck] $deck
                 dict set runs $key $name $bench $load $folder
             }
         }
@@ -718,7 +732,7 @@ proc loopstudy::hand_checks {work strategy} {
     set strategy_file [file join $study ldo_$strategy.spice]
     set folders [dict create]
     foreach {name deck load} [list op0 [file join $study op.sp] 0 op5 [file join $study op.sp] 5m \
-        pz0 [file join $study pz.sp] 0 loop5 [file join $root benches ldo loop.sp] 5m] {
+        pz0 [deck pz] 0 loop5 [deck loop] 5m] {
         dict set folders $name [at_typical [file join $work hand $strategy $name] $strategy_file $deck $load]
     }
     spicerun::run [dict values $folders]
@@ -820,7 +834,7 @@ proc loopstudy::sensitivity {work} {
         set copy [variant [file join $study ldo_$chosen.spice] kn2 $share [file join $folder ldo.spice]]
         foreach load $psrr_loads {
             dict set folders $share $load [at_typical [file join $folder psrr-$load] $copy \
-                [file join $root benches ldo psrr.sp] $load]
+                [deck psrr] $load]
         }
     }
     run_nested $folders
@@ -897,9 +911,10 @@ proc loopstudy::operating_points {work strategy corners scale shares} {
                 set circuit [variant $strategy_file kn2 [share_at $shares $name $load] \
                     [file join $work op_$strategy $name ldo-$load.spice]]
             }
+            set op_deck [file join $root xschem study op_d.sp]
             spicerun::prepare $folder \
                 [spicerun::header $corner [list iload $load rscale [dict get $scale $name]]] \
-                [circuits $circuit] [file join $root xschem study op_d.sp]
+                [circuits $circuit $op_deck] $op_deck
             dict set folders $name $load $folder
         }
     }
@@ -1000,9 +1015,9 @@ proc loopstudy::equation10_checks {work} {
     foreach load {0 5m} {
         set circuit [variant $strategy_file kn2 [share_at $measured tt $load] \
             [file join $work eq10-ldo-$load.spice]]
-        foreach {name deck} [list op [file join $root xschem study op_d.sp] loop [file join $root benches ldo loop.sp]] {
+        foreach {name deck} [list op [file join $root xschem study op_d.sp] loop [deck loop]] {
             dict set folders $load $name [spicerun::prepare [file join $work eq10 $name-$load] \
-                [spicerun::header $corner [list iload $load rscale 1]] [circuits $circuit] $deck]
+                [spicerun::header $corner [list iload $load rscale 1]] [circuits $circuit $deck] $deck]
         }
     }
     run_nested $folders

@@ -141,6 +141,11 @@ proc spicerun::header {corner {parameters {}}} {
     return $lines
 }
 
+# Whether a deck defines the named subcircuit itself
+proc spicerun::defines {path name} {
+    return [regexp -nocase -line "^\\.subckt\\s+$name\\s" [read_text $path]]
+}
+
 # A run folder: the start-up file, and the deck made of the bench's title,
 # the header, the included circuits and the rest of the bench
 proc spicerun::prepare {folder header includes bench} {

@@ -22,15 +22,16 @@ proc loopstudy_present {} {
 }
 
 # Benches and circuits
+# The loop and psrr decks are the ones that make netlists from xschem/tb.
 set loopmeas_cases {
-    two_pole      benches/ldo/loop.sp  two_pole
-    three_pole    benches/ldo/loop.sp  three_pole
-    flat          benches/ldo/loop.sp  flat
-    rising        benches/ldo/loop.sp  rising
-    psrr_lowpass  benches/ldo/psrr.sp  psrr_lowpass
-    psrr_highpass benches/ldo/psrr.sp  psrr_highpass
-    pz_stable     xschem/study/pz.sp   two_pole
-    pz_positive   xschem/study/pz.sp   positive
+    two_pole      build/ldo/tb/loop.spice  two_pole
+    three_pole    build/ldo/tb/loop.spice  three_pole
+    flat          build/ldo/tb/loop.spice  flat
+    rising        build/ldo/tb/loop.spice  rising
+    psrr_lowpass  build/ldo/tb/psrr.spice  psrr_lowpass
+    psrr_highpass build/ldo/tb/psrr.spice  psrr_highpass
+    pz_stable     xschem/study/pz.sp       two_pole
+    pz_positive   xschem/study/pz.sp       positive
 }
 
 proc loopmeas_run {root cases} {
@@ -38,9 +39,13 @@ proc loopmeas_run {root cases} {
     set header [spicerun::header [lindex [spicerun::corners $limits tt] 0] {iload 0 rscale 1 tie 1m}]
     set folders {}
     foreach {name bench circuit} $cases {
-        lappend folders [spicerun::prepare [file join [mat::outdir loopmeas] $name] $header \
-            [list [file join $root benches ldo ibias_source.spice] [file join $root tests cases loops $circuit.spice]] \
-            [file join $root $bench]]
+        set deck [file join $root $bench]
+        set includes {}
+        if {![spicerun::defines $deck ibias_source]} {
+            lappend includes [file join $root build ldo tb ibias_source.spice]
+        }
+        lappend includes [file join $root tests cases loops $circuit.spice]
+        lappend folders [spicerun::prepare [file join [mat::outdir loopmeas] $name] $header $includes $deck]
     }
     spicerun::run $folders
 }

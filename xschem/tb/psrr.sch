@@ -1,0 +1,54 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {LDO supply rejection, VOUT over a VIN ripple} 40 -760 0 0 0.4 0.4 {}
+N 80 -390 80 -370 {lab=vin}
+N 80 -310 80 -290 {lab=0}
+N 200 -390 200 -370 {lab=vref}
+N 200 -310 200 -290 {lab=0}
+N 420 -580 420 -560 {lab=vin}
+N 420 -440 420 -420 {lab=ibias}
+N 620 -480 620 -460 {lab=vin}
+N 620 -260 620 -240 {lab=0}
+N 480 -400 500 -400 {lab=vref}
+N 480 -360 500 -360 {lab=ibias}
+N 480 -320 500 -320 {lab=vout}
+N 740 -360 760 -360 {lab=vout}
+N 1080 -390 1080 -370 {lab=vout}
+N 1080 -310 1080 -290 {lab=0}
+N 1200 -390 1200 -370 {lab=vout}
+N 1200 -310 1200 -290 {lab=0}
+C {vsource.sym} 80 -340 0 0 {name=Vin value="dc \{vdd\} ac 1" savecurrent=false}
+C {vsource.sym} 200 -340 0 0 {name=Vref value=0.5 savecurrent=false}
+C {ibias_source.sym} 420 -500 0 0 {name=Xibias}
+C {ldo.sym} 620 -360 0 0 {name=Xdut}
+C {lab_pin.sym} 80 -390 0 0 {name=p1 sig_type=std_logic lab=vin}
+C {gnd.sym} 80 -290 0 0 {name=l1 lab=0}
+C {lab_pin.sym} 200 -390 0 0 {name=p2 sig_type=std_logic lab=vref}
+C {gnd.sym} 200 -290 0 0 {name=l2 lab=0}
+C {lab_pin.sym} 420 -580 0 0 {name=p3 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 420 -420 0 0 {name=p4 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 620 -480 0 0 {name=p5 sig_type=std_logic lab=vin}
+C {gnd.sym} 620 -240 0 0 {name=l3 lab=0}
+C {lab_pin.sym} 480 -400 0 0 {name=p6 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 480 -360 0 0 {name=p7 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 480 -320 0 0 {name=p8 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 760 -360 0 1 {name=p9 sig_type=std_logic lab=vout}
+C {isource.sym} 1080 -340 0 0 {name=Iload value=\{iload\}}
+C {capa.sym} 1200 -340 0 0 {name=Cload value=100p m=1}
+C {lab_pin.sym} 1080 -390 0 0 {name=p13 sig_type=std_logic lab=vout}
+C {gnd.sym} 1080 -290 0 0 {name=l5 lab=0}
+C {lab_pin.sym} 1200 -390 0 0 {name=p14 sig_type=std_logic lab=vout}
+C {gnd.sym} 1200 -290 0 0 {name=l6 lab=0}
+C {code_shown.sym} 40 -180 0 0 {name=measure only_toplevel=true value=".control
+ac dec 20 100 10meg
+meas ac psrr_10k_db find vdb(vout) at=10k
+meas ac psrr_1m_db find vdb(vout) at=1meg
+let rejection_db = vdb(vout)
+wrdata psrr.dat rejection_db
+echo \\"psrr_10k_db = $&psrr_10k_db\\"
+echo \\"psrr_1m_db = $&psrr_1m_db\\"
+.endc"}

@@ -14,14 +14,16 @@ the benches on the extracted netlist at every corner of the specification. Only 
 last line of `SIGNOFF PASS` is signed off. `signoff/pending` lists what is not met
 or not built yet.
 
-The LDO's loop is settled first on a macromodel (`xschem/study/`), with the
-benches that the LDO itself will use (`benches/ldo/`). `make loopstudy`
+The LDO's loop was settled first on a macromodel (`xschem/study/`), and the LDO
+is now drawn at transistor level in `xschem/ldo.sch`, with the
+testbenches that the LDO itself will use. They are drawn in xschem under
+`xschem/tb/`, and `make benches` netlists them into `build/ldo/tb/`. `make loopstudy`
 runs that study and writes `doc/ldo_loop_study.md`, and `doc/ldo.md` is the
 LDO's design description.
 
 ## Tools
 
-Magic, Netgen, KLayout and ngspice with the sky130A kit under `$PDK_ROOT`,
+Magic, Netgen, KLayout, xschem and ngspice with the sky130A kit under `$PDK_ROOT`,
 tclsh with tcltest and tcllib's json, Python 3 with the `klayout` module, GNU
 make, and `signoff`. `.ci/run` installs the Debian packages of any that are
 missing, and the `klayout` module from PyPI; `signoff` and the kit come with the
@@ -33,11 +35,14 @@ The loop study also needs gnuplot for its plots (Debian's `gnuplot-nox`), which
 
 On a fresh machine, from the repository root:
 
-    make prims    # the main job: draw every primitive sweep case, check its guard rings and sign them off
-    make test     # unit tests, the sweep and its sign-off; this is what CI runs
+    make ldo      # the main job: netlist the LDO schematic and its testbenches and sign the LDO off
+    make test     # unit tests, the primitive sweep, the LDO and their sign-offs; this is what CI runs
 
+`make prims` draws every primitive sweep case, checks its guard rings and signs
+them off. `make ldo-op` writes the LDO's operating-point report `doc/ldo_op.md`.
 `make loopstudy` regenerates the loop study report and its plots; it runs
 outside CI, in about five minutes on 8 cores.
 
 `bash .ci/run` does what CI does: it checks the tools, runs `make test` with an
-empty HOME and prints `signoff/pending`.
+empty HOME (holding only the `.xschem` folder that xschem needs before it will
+netlist) and prints `signoff/pending`.

@@ -4,16 +4,162 @@ The LDO turns VIN between 1.6 V and 1.95 V into 1.2 V for loads from 0 to 5 mA, 
 its output and no other capacitor. It is a three-stage regulator: a folded-cascode error amplifier
 with a `pfet_01v8_lvt` input pair (n1), a second stage that drives the pass gate (n2), and the pass
 device MPO (`pfet_01v8`, W 560 um, L 0.18 um) at VOUT. VREF is 0.5 V and the divider
-(`res_xhigh_po`, 280 kohm over 200 kohm) divides VOUT by 2.4. Nodes and devices are named as in
+(`res_high_po`, 280 kohm over 200 kohm) divides VOUT by 2.4. Nodes and devices are named as in
 "Enhanced active feedback technique with dynamic compensation for low-dropout voltage regulator"
 (sections 3.1 and 3.2), and the circuit keeps every element of that paper: the folded-cascode first
 stage (M1 to M8), the second stage (M9 to M12), MPO, the EAF branch (MK1, MK2, Ck and Rk), Cm with
-MF, and Ct1 with Mt1. What we add to it (a source beside R2, the resistor Rs into MK1, and a
-transient path) sits beside those elements, never in their place.
+MF, and Ct1 with Mt1. What we add to it (a source beside R2, the resistor Rs into MK1, a
+hold-off switch and a transient path) sits beside those elements, never in their place.
 
-So far only the loop has been designed, on macromodels around the kit pass device
-(`xschem/study/`). Every figure below comes from `make loopstudy`, whose report is
-`doc/ldo_loop_study.md`, unless the text names another run.
+The loop was designed first on macromodels around the kit pass device (`xschem/study/`), whose
+figures come from `make loopstudy` and its report `doc/ldo_loop_study.md`. The circuit is now drawn
+at transistor level in `xschem/ldo.sch`. The next section describes that schematic and what
+`signoff` measured on it, and the sections after it keep the macromodel study of strategy (d),
+which set its targets.
+
+## The transistor-level schematic
+
+`make ldo` netlists `xschem/ldo.sch` with xschem into `build/ldo/ldo.spice`, netlists the
+testbenches `dc`, `loop` and `psrr` of `xschem/tb/`, and runs `signoff run signoff/ldo.toml`. Until
+the layout exists, `signoff` holds the schematic to every row through the row's `schematic` item,
+and the rows themselves stand in `signoff/pending`. Each bench feeds IBIAS from the corner's own
+source (`xschem/tb/ibias_source.sch`), 0.48 V over 480 kohm of `res_xhigh_po` with the kit's
+declared coefficient applied.
+
+### Elements
+
+Every device carries the paper's name where the paper has one. Currents are at IBIAS 1 uA, and the
+PMOS and NMOS current sources are units of W 1 um, L 4 um that carry 0.25 uA each.
+
+| element | devices | sizes and values |
+| --- | --- | --- |
+| input pair | M1, M2 (`pfet_01v8_lvt`, own n-well tied to cs) | W 24 um, L 1 um, 0.36 uA each |
+| tail | MT | three units, 0.75 uA |
+| folding sinks, cascodes | M7, M8 and M5, M6 (gate vcn) | three units each, 0.75 uA; W 2 um, L 0.5 um |
+| PMOS load | M3, M4 | W 2 um, L 4 um |
+| Ct1 with Mt1 | Ct1 (MIM), Mt1 (`nfet_01v8`, gate on vcn) | 20 units of 20 um by 20 um, 16.6 pF; W 0.42 um, L 3 um |
+| second stage | M9, cascode M10 (gate vcn), R2, M11 | W 4 um, L 1 um; W 10 um, L 0.5 um; 597 um of `res_high_po` (595 kohm); eight units, 2 uA |
+| cascode bias | M12, fed by MB3 | W 0.42 um, L 8 um at 0.5 uA |
+| pass device | MPO | `pfet_01v8`, 80 fingers of W 7 um, L 0.18 um (the sweep's `mpo_ldo`) |
+| fast path and feedforward | Cm, MF | 2 MIM units, 1.66 pF; W 4.8 um, L 1 um |
+| EAF branch | MK2, MK1, MKB, Rs, Rok, Rk, Ck | eight units of W 2 um, L 8 um; `pfet_01v8_lvt` W 4 um, L 1 um; diode W 0.42 um, L 4 um; 1000, 200 and 20 um of `res_high_po`; 14 MIM units, 11.6 pF |
+| divider | Rf1, Rf2 | 7 and 5 segments of `res_high_po`, W 0.35 um, L 40 um, 480 kohm in all |
+| bias | MB0 (IBIAS diode), MB1 with cascode MB1C, MB2 (pb), MB4 with cascode MB4C (pk) | |
+| hold-off switch | MHOLD, driven by MWA, MNA, MIP and MIN | W 1 um, L 0.5 um from VIN to n2 |
+| transient path | Ctra, Ctrb, MAR, MSAR, MA, MSA, MTN, MTNL, MBR, MSBR, MB, MSB, MTP, MTPL | 1 MIM unit each; MTP at L 0.35 um |
+
+The hold-off switch MHOLD pulls n2 to VIN whenever no bias flows. Its gate hg is the output of the
+inverter MIP and MIN, whose input a is pulled up by the weak MWA (W 0.42 um, L 20 um) and pulled
+down by MNA from the IBIAS mirror. With no IBIAS, a sits at VIN and hg at VSS, so the switch holds
+the pass device off. Once IBIAS flows, MNA wins (53 nA against MWA at tt), hg rises to VIN and the
+switch turns off.
+
+The transient path senses VOUT through Ctra and Ctrb. Their far plates ga and gb are biased by the
+diodes MAR and MBR at 0.25 uA, so the coupling holds for events shorter than a few hundred
+nanoseconds. MA copies MAR three times (0.75 uA) against a sink MSA of 1.5 uA, so hn idles a few
+tens of millivolts above VSS and the pull-down MTN is off. When VOUT falls by some tens of
+millivolts, MA outgrows its sink, hn rises and MTN pulls n2 down through MTNL, which limits the
+current. The pull-up side (MB, MSB, MTP, MTPL) mirrors it for a rising VOUT. At idle both output
+devices carry femtoamperes, so the path takes no part in the small-signal loop.
+
+### Departures from strategy (d)
+
+- **The divider, Rs and Rok are `res_high_po`, not `res_xhigh_po`.** The kit's `res_xhigh_po` model
+  has a body voltage coefficient whose resistance falls with the voltage across a segment and turns
+  negative beyond about 35 V. With it in the divider, ngspice's operating point landed on
+  nonphysical solutions, with divider nodes at hundreds of volts and VOUT between 1.5 and 1.9 V, at
+  up to 20 of the 45 corner and load points. Nodesets on VOUT and vfb, skipping the first
+  iteration, gmin and source stepping, and ngspice's transient operating point (`optran`) each
+  moved the failures around without removing them, and source stepping hung at some points. With
+  `res_high_po` every point converges with a plain operating point. Its temperature coefficients
+  stay in ngspice, so the `dc` bench needs no correction of the divider current (T5), and
+  `tests/cases/dcbench.test` checks the divider current at -40 and 125 C against the kit's declared
+  body coefficients. The bench IBIAS source keeps `res_xhigh_po`, driven from a fixed 0.48 V.
+- **MK1 and its bias diode MKB are `pfet_01v8_lvt`.** With `pfet_01v8` the diode needed 1.44 V of
+  VSG at ss_hot, which left pk at 0.16 V and its current sink out of saturation at VIN 1.6 V. x now
+  sits between 0.25 and 0.43 V below VIN over the corners.
+- **The sinks that feed the PMOS diodes are cascoded (MB1C, MB4C).** Without them pb moved 5.8 mV
+  for each volt of VIN, so MK2's current carried the ripple into nk, and the EAF loop returns nk's
+  error to n2 multiplied by the inverse of its gain (0.2). The cascodes gained about 5 dB of supply
+  rejection, and MK2 at L 8 um about 2 dB more.
+- **The first stage runs at three times (d)'s tail current** (0.75 uA, pair W 24 um). gmI is 6.6 uS
+  against (d)'s 3.7 uS. At (d)'s current the supply rejection missed the row by up to 9 dB,
+  because the transistor stage gives less loop gain at 10 kHz than the macromodel did.
+- **Ct1 is 16.6 pF and Mt1's gate sits on vcn.** With its gate on VIN, Mt1 went from 84 to 271 kohm
+  over the corners (L 15 um), and the hot corners at 10 and 100 uA wanted it lower. On vcn its
+  resistance falls relative to the cold corners when hot, and the larger Ct1 recovered the margin
+  at 10 uA that the Monte Carlo samples needed.
+- **The transient path has current limits (MTNL, MTPL).** Without them the first version drove n2
+  rail to rail and VOUT oscillated between 0.87 and 1.75 V after a load step.
+
+### Results on the schematic
+
+From `signoff run signoff/ldo.toml` on this schematic (SIGNOFF OPEN, every binding row pending for
+want of a layout or a bench). It took 51 s on 8 cores and 5.8 CPU-minutes, the fault included.
+
+| row | worst on the schematic | limit | margin | where |
+| --- | --- | --- | --- | --- |
+| iq | 21.96 uA | 30 uA at most | 8.0 uA | sf_hot, zero load |
+| vout | 1.1993 V | 1.164 to 1.236 V | 35 mV | sf_cold, 5 mA |
+| vout_mc | 1.1760 V | 1.164 to 1.236 V | 12 mV | tt, 5 mA, sample 29 |
+| pm | 48.2 deg | 45 deg at least | 3.2 deg | sf_hot, 10 uA |
+| pm_mc | 47.5 deg | 45 deg at least | 2.5 deg | tt, 10 uA, sample 23 |
+| gm | 16.8 dB | 10 dB at least | 6.8 dB | sf_hot, 100 uA |
+| psrr_10k | -41.6 dB | -40 dB at most | 1.6 dB | sf_cold, zero load |
+| psrr_10k_mc | -43.7 dB | -40 dB at most | 3.7 dB | tt, zero load, sample 15 |
+| psrr_1m (stretch) | -0.99 dB | -20 dB at most | missed by 19 dB | ss_hot, 5 mA |
+
+The planted `ck_fifth` fault (Ck's units cut to 8.9 um by 8.9 um, a fifth of their value) is caught
+by the `pm` row, at 25.7 degrees (sf_hot, zero load).
+
+The rows without a bench yet are `dropout`, `load_reg`, `undershoot`, `overshoot`,
+`startup_settle` and `startup_peak`. The macromodel's typed load-step deck
+(`benches/ldo/load_step.sp`), run on this schematic at the nine corners in a tuning run, gives
+236 to 360 mV of undershoot and 149 to 242 mV of overshoot against the 150 mV rows. The transient
+path therefore still needs design work, with its bench, before those rows can be met.
+
+### Operating point
+
+`make ldo-op` writes `doc/ldo_op.md`: the region, current, gm and gds of every device at tt at zero
+load and 5 mA beside (d)'s targets, and at all nine corners the ranges of n1, n2 and nk, the share
+of the VIN ripple on n2 at 10 kHz, the folding current at 5 mA and gm(MK1) at both loads. In short:
+
+- n1 stays between 0.57 and 0.72 V, n2 between 0.37 and 1.73 V, nk between 0.00 and 0.39 V.
+- n2 carries between 1.044 and 1.084 of a VIN ripple at 10 kHz, above the 0.9 that U4 asks for.
+- The folding branches keep 266 to 546 nA at 5 mA.
+- Every device on the report's saturation list stays saturated at every corner and load. M11 has
+  the least headroom, 3 mV at fs_hot with zero load, and M9 42 mV at sf_cold and 5 mA.
+- gm(MK1) moves by 1.78 between zero load and 5 mA at tt, but by 3.0 at ff_cold, 14 at fs_cold,
+  47 at sf_cold and 106 at ss_cold. This is a listed miss of U2. At the cold corners and 5 mA, n2
+  sits near 0.4 V, Rs takes almost all of MK2's current from x, and MK1 is starved (1.25 nA at
+  ss_cold). The loop rows still hold there, because at 5 mA the phase margin is wide, but the EAF
+  branch is in effect switched off.
+
+### Attempts
+
+Each attempt was run at the nine corners on the `loop` and `psrr` benches (and the operating
+point) in tuning runs of scratch netlists with `tools/spicerun.tcl`. Those runs are not a committed
+command, and the figures are worst over the corners and loads.
+
+| attempt | change | worst pm (deg) | worst psrr_10k (dB) |
+| --- | --- | --- | --- |
+| 1 | (d)'s values at transistor level, `res_xhigh_po` divider | no result | op failed at up to 20 of 45 points |
+| 2 | divider, Rs and Rok in `res_high_po` | 46.4 | -23.2 |
+| 3 | cascoded bias sinks, MK1 and MKB in `pfet_01v8_lvt`, M10 W 10 um | 46.3 | -31.3 |
+| 4 | Rok 400 kohm and half of Ck | 44.4 | -31.8 |
+| 5 | tail 0.5 uA, pair W 16 um | 45.3 | -37.3 |
+| 6 | tail and sinks 0.75 uA | 35.4 | -40.2 |
+| 7 | Ct1 10.8 pF, Mt1 L 3 um on vcn, pair W 24 um | 44.95 | -39.97 |
+| 8 | MK2 at L 8 um, Ct1 11.6 pF | 45.5 | -42.0 |
+| 9 | Ct1 16.6 pF, current limits in the transient path (this schematic) | 48.2 | -41.6 |
+| 10 | MK2 at 12 units, for U2 | 47.2 | -39.8 |
+| 11 | MK2 at 16 units, for U2 | 45.3 | -39.1 |
+| 12 | MK2 at 12 units with Rs 1.5 Mohm and Rok 300 kohm, for U2 | 39.9 | -39.1 |
+
+Attempt 7's figures are those of the xschem netlist, whose junction areas cost about half a degree
+against the scratch netlist. Attempts 10 to 12 feed MK1 enough at the cold corners (nk at least
+41 mV at 5 mA) but each misses `psrr_10k` or `pm`, so the schematic keeps attempt 9 and lists the
+U2 miss.
 
 ## Compensation
 
@@ -222,12 +368,11 @@ undecided. Every point of (c) and (d) decided.
 
 ## Open items
 
-- Every figure here is the macromodel's. The transistor-level LDO must meet the same rows, and the
-  elements above are targets for it, not a design yet. The riskiest are the 0.6 dB of supply
-  rejection at ss_hot and 5 mA, and MK1's source holding its level while Rs carries up to
-  0.65 uA of the load's change.
-- The macromodel's Ck, Cm and Ct1 are ideal capacitors, so the cap corners do not move them yet.
-- Mismatch is not in the macromodel, so the `pm_mc` and `psrr_10k_mc` rows are not studied.
-- The stretch row `psrr_1m` is missed at 5 mA by every strategy.
-- The pole search that decides the right-half-plane question must run on the transistor-level
-  netlist, where the study's retry rule may not be enough.
+- There is no layout yet, so every binding row stands in `signoff/pending`. The schematic's margins
+  are narrow (1.6 dB of `psrr_10k`, 3.2 degrees of `pm`), and the layout's parasitics will take some
+  of them.
+- gm(MK1) moves by more than a factor of 2 at the four cold corners (U2), up to 106 at ss_cold.
+- The transient path misses the load-step rows on the schematic (236 to 360 mV of undershoot in a
+  tuning run), and the load-step, dropout, regulation and start-up benches are not drawn yet.
+- The stretch row `psrr_1m` is missed, at -0.99 dB at ss_hot and 5 mA.
+- The macromodel study below still has ideal capacitors and no mismatch. The schematic has both.

@@ -219,7 +219,7 @@ the same. At 27 C the declared coefficients would make the body 0.5 % lower.
 In the combined library the width-specific device, such as
 `sky130_fd_pr__res_xhigh_po_0p35`, only sets W on the generic
 `sky130_fd_pr__res_xhigh_po`, so both give 486.6 kohm at l 66 (tt, 27 C). The
-generic device at l 65.43, the IBIAS source of `benches/ldo/`, gives 482.4 kohm.
+generic device at l 65.43, the IBIAS source of the LDO testbenches, gives 482.4 kohm.
 The width-specific models under `libs.tech/ngspice` read about 22 % lower
 (377.4 kohm at l 66), so a resistor must not be sized from that library.
 
