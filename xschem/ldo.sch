@@ -5,15 +5,15 @@ V {}
 S {}
 E {}
 T {Capacitor-less LDO with enhanced active feedback compensation, names as in the paper (M1 to M12, MK1, MK2, Ck, Rk, Cm, MF, Ct1, Mt1, MPO)} 0 -1520 0 0 0.5 0.5 {}
-T {Bias from IBIAS (unit: 0.25 uA a finger of W 1 um, L 4 um)} 0 -1410 0 0 0.35 0.35 {}
+T {Bias from IBIAS, 0.25 uA for each unit of W 1 um and L 4 um} 0 -1410 0 0 0.35 0.35 {}
 T {First stage, folded cascode into n1} 0 -1090 0 0 0.35 0.35 {}
 T {Embedded zero Ct1 with Mt1 as Rt1} 0 -570 0 0 0.35 0.35 {}
 T {Second stage into n2} 0 -250 0 0 0.35 0.35 {}
 T {Pass device, fast path Cm and feedforward MF} 0 70 0 0 0.35 0.35 {}
-T {EAF branch: MK1 senses n2 through Rs, Ck with Rk back to n1} 0 390 0 0 0.35 0.35 {}
+T {EAF branch, where MK1 senses n2 through Rs and Ck with Rk returns to n1} 0 390 0 0 0.35 0.35 {}
 T {Feedback divider Rf1 over Rf2, 7 and 5 segments} 0 910 0 0 0.35 0.35 {}
 T {Hold-off switch, on until IBIAS flows} 0 1430 0 0 0.35 0.35 {}
-T {Transient path: VOUT through Ctra and Ctrb, pull-down MTN and pull-up MTP on n2} 0 1750 0 0 0.35 0.35 {}
+T {Transient path from VOUT through Ctra and Ctrb to the pull-down MTN and the pull-up MTP on n2} 0 1750 0 0 0.35 0.35 {}
 N 80 -1350 80 -1370 {lab=IBIAS}
 N 40 -1320 20 -1320 {lab=IBIAS}
 N 80 -1290 80 -1270 {lab=VSS}
