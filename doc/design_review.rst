@@ -91,8 +91,8 @@ specification was not eased for any of the findings.
        exists as ``loopmeas-pz-positive`` in ``tests/cases/loopmeas.test``, on the circuit
        ``tests/cases/loops/positive.spice``. ngspice's pole search is unreliable on these loops,
        so the study accepts a search only when it finds the strategy's usual number of poles or
-       reaches 1e11 rad/s, and tries again with other DC ties otherwise. Six points of (a) and (b)
-       stayed undecided. The transistor-level check waits on ``unbuilt:ldo:hand_analysis``.
+       reaches 1e11 rad/s, and tries again with other DC ties otherwise. Five points of (a), (b)
+       and (c) stay undecided. The transistor-level check waits on ``unbuilt:ldo:hand_analysis``.
      - partly
    * - R4
      - An MK1 driven from n2 leaves saturation. n2 moves from 0.20 V at the dropout point (sf,

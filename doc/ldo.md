@@ -77,7 +77,7 @@ devices carry femtoamperes, so the path takes no part in the small-signal loop.
   body coefficients. The bench IBIAS source keeps `res_xhigh_po`, driven from a fixed 0.48 V.
 - **MK1 and its bias diode MKB are `pfet_01v8_lvt`.** With `pfet_01v8` the diode needed 1.44 V of
   VSG at ss_hot, which left pk at 0.16 V and its current sink out of saturation at VIN 1.6 V. x now
-  sits between 0.25 and 0.43 V below VIN over the corners.
+  sits between 0.27 and 0.46 V below VIN over the corners and loads.
 - **The sinks that feed the PMOS diodes are cascoded (MB1C, MB4C).** Without them pb moved 5.8 mV
   for each volt of VIN, so MK2's current carried the ripple into nk, and the EAF loop returns nk's
   error to n2 multiplied by the inverse of its gain (0.2). The cascodes gained about 5 dB of supply
@@ -95,7 +95,8 @@ devices carry femtoamperes, so the path takes no part in the small-signal loop.
 ### Results on the schematic
 
 From `signoff run signoff/ldo.toml` on this schematic (SIGNOFF OPEN, every binding row pending for
-want of a layout or a bench). It took 51 s on 8 cores and 5.8 CPU-minutes, the fault included.
+want of a layout or a bench). It took 54 s on 8 cores and 6.4 CPU-minutes (user and system), the
+fault included.
 
 | row | worst on the schematic | limit | margin | where |
 | --- | --- | --- | --- | --- |
@@ -363,8 +364,9 @@ orders and on missing or garbled input.
 ngspice's pole search is not reliable on these loops. It can give up at its iteration limit, or
 return many more roots than the network has. The study therefore accepts a search only when it finds
 the strategy's usual number of poles, or when what it found before giving up reaches 1e11 rad/s,
-and tries again with other time constants of the deck's DC tie. Six points of (a) and (b) stayed
-undecided. Every point of (c) and (d) decided.
+and tries again with other time constants of the deck's DC tie. Since the benches are netlisted
+from xschem, whose IBIAS source is a slightly different network for the search, five points of
+(a), (b) and (c) stay undecided. Every point of (d) decides.
 
 ## Open items
 

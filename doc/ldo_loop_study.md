@@ -24,9 +24,9 @@ The worst figure of each row over the study points, and whether it holds. Loops 
 
 | strategy | pm (>= 45) | gm (>= 10) | psrr_10k (<= -40) | undershoot (<= 150) | overshoot (<= 150) | RHP poles | zero-load current (uA) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| (a) | 44.3 at ff_cold 100 uA, **missed** | 15.9 at ff_cold 100 uA, met | -49.5 at ss_hot 5 mA, met | 78.1 at fs_hot 0, met | 90.6 at ss_hot 0, met | 0, **4 undecided** | 8.2 |
-| (b) | 45.4 at ff_cold 100 uA, met | 15.8 at ff_cold 100 uA, met | -52.1 at ss_cold 0, met | 77.6 at fs_hot 0, met | 90.0 at ss_hot 0, met | 0, **2 undecided** | 8.1 |
-| (c) | 53.0 at ff_cold 10 uA, met | 13.9 at ff_cold 10 uA, met | -43.3 at ff_hot 0, met | 92.1 at fs_hot 0, met | 96.8 at fs_hot 0, met | 0 | 7.6 |
+| (a) | 44.3 at ff_cold 100 uA, **missed** | 15.9 at ff_cold 100 uA, met | -49.5 at ss_hot 5 mA, met | 78.1 at fs_hot 0, met | 90.6 at ss_hot 0, met | 0, **3 undecided** | 8.2 |
+| (b) | 45.4 at ff_cold 100 uA, met | 15.8 at ff_cold 100 uA, met | -52.1 at ss_cold 0, met | 77.6 at fs_hot 0, met | 90.0 at ss_hot 0, met | 0, **1 undecided** | 8.1 |
+| (c) | 53.0 at ff_cold 10 uA, met | 13.9 at ff_cold 10 uA, met | -43.3 at ff_hot 0, met | 92.1 at fs_hot 0, met | 96.8 at fs_hot 0, met | 0, **1 undecided** | 7.6 |
 | (d) | 51.6 at ff_cold 100 uA, met | 13.0 at ff_cold 100 uA, met | -40.6 at ss_hot 5 mA, met | 102.1 at ss_hot 0, met | 78.7 at ss_hot 0, met | 0 | 18.3 |
 
 ## Hand checks
@@ -199,7 +199,7 @@ Every branch, the divider included, goes as 1/R of `res_xhigh_po` and grows by 1
 | tt | 100 uA | 49.8 | 19.0 | 1.726 | 0 | all real |
 | tt | 1 mA | 71.8 | 20.4 | 2.813 | 0 | all real |
 | tt | 5 mA | 79.3 | 25.2 | 2.889 | 0 | all real |
-| ss_cold | 0 | 55.6 | 29.1 | 0.2 | undecided | - |
+| ss_cold | 0 | 55.6 | 29.1 | 0.2 | 0 | 0.0 |
 | ss_cold | 10 uA | 48.3 | 22.5 | 0.707 | 0 | all real |
 | ss_cold | 100 uA | 46.9 | 16.4 | 2.042 | 0 | all real |
 | ss_cold | 1 mA | 71.1 | 19.5 | 3.039 | 0 | all real |
@@ -252,7 +252,7 @@ Every branch, the divider included, goes as 1/R of `res_xhigh_po` and grows by 1
 | sf_hot | -60.3 | -53.4 | -25.4 | -9.9 | 77.9 | 89.7 |
 | fs_hot | -59.8 | -53.5 | -25.5 | -9.9 | 78.1 | 90.2 |
 
-Note on rhp: 4 of 45 pole searches did not decide.
+Note on rhp: 3 of 45 pole searches did not decide.
 
 ![strategy (a), tt](loopstudy/a_bode_tt.png)
 
@@ -290,7 +290,7 @@ Every branch, the divider included, goes as 1/R of `res_xhigh_po` and grows by 1
 | tt | 100 uA | 50.9 | 18.7 | 1.691 | 0 | all real |
 | tt | 1 mA | 67.3 | 18.5 | 3.318 | 0 | all real |
 | tt | 5 mA | 63.2 | 18.3 | 5.91 | 0 | all real |
-| ss_cold | 0 | 56.5 | 29.8 | 0.185 | undecided | - |
+| ss_cold | 0 | 56.5 | 29.8 | 0.185 | 0 | 0.0 |
 | ss_cold | 10 uA | 51.4 | 22.6 | 0.676 | 0 | all real |
 | ss_cold | 100 uA | 47.3 | 15.8 | 2.04 | 0 | all real |
 | ss_cold | 1 mA | 63.6 | 16.8 | 3.861 | 0 | all real |
@@ -343,7 +343,7 @@ Every branch, the divider included, goes as 1/R of `res_xhigh_po` and grows by 1
 | sf_hot | -59.5 | -57.8 | -25.6 | -14.4 | 77.4 | 88.9 |
 | fs_hot | -59.0 | -58.0 | -25.7 | -14.4 | 77.6 | 89.5 |
 
-Note on rhp: 2 of 45 pole searches did not decide.
+Note on rhp: 1 of 45 pole searches did not decide.
 
 ![strategy (b), tt](loopstudy/b_bode_tt.png)
 
@@ -378,7 +378,7 @@ Every branch, the divider included, goes as 1/R of `res_xhigh_po` and grows by 1
 | --- | --- | --- | --- | --- | --- | --- |
 | tt | 0 | 68.7 | 22.2 | 0.646 | 0 | all real |
 | tt | 10 uA | 62.8 | 17.4 | 1.337 | 0 | all real |
-| tt | 100 uA | 71.2 | 22.5 | 2.007 | 0 | all real |
+| tt | 100 uA | 71.2 | 22.5 | 2.007 | undecided | - |
 | tt | 1 mA | 85.0 | 40.6 | 1.779 | 0 | all real |
 | tt | 5 mA | 65.4 | 54.6 | 2.024 | 0 | all real |
 | ss_cold | 0 | 72.5 | 21.7 | 0.578 | 0 | all real |
@@ -433,6 +433,8 @@ Every branch, the divider included, goes as 1/R of `res_xhigh_po` and grows by 1
 | fs_cold | -47.7 | -52.3 | -45.0 | -10.7 | 49.5 | 51.7 |
 | sf_hot | -46.9 | -47.0 | -43.2 | -7.5 | 92.1 | 96.5 |
 | fs_hot | -47.0 | -47.2 | -43.4 | -7.6 | 92.1 | 96.8 |
+
+Note on rhp: 1 of 45 pole searches did not decide.
 
 ![strategy (c), tt](loopstudy/c_bode_tt.png)
 
@@ -535,9 +537,8 @@ Every branch, the divider included, goes as 1/R of `res_xhigh_po` and grows by 1
 
 ngspice's search gave up or found spurious roots at these points with every tie, so they are neither a pass nor a fail.
 
-- a ss_cold pz 0: the pole search found 56 poles where the network has 20
-- a ss_hot pz 0: the pole search found 56 poles where the network has 20
-- a ss_hot pz 1m: the pole search found 57 poles where the network has 20
-- a sf_cold pz 0: the pole search gave up below 1e+11 rad/s
-- b ss_cold pz 0: the pole search gave up below 1e+11 rad/s
-- b ss_hot pz 1m: the pole search found 57 poles where the network has 20
+- b ss_hot pz 1m: the pole search found 59 poles where the network has 20
+- a ss_hot pz 0: the pole search found 58 poles where the network has 20
+- a ss_hot pz 1m: the pole search found 59 poles where the network has 20
+- a sf_cold pz 0: the pole search found 58 poles where the network has 20
+- c tt pz 100u: the pole search gave up below 1e+11 rad/s
