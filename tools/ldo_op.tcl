@@ -6,6 +6,7 @@
 
 set ldoop_home [file dirname [file dirname [file normalize [info script]]]]
 source [file join $ldoop_home tools spicerun.tcl]
+source [file join $ldoop_home mat mat.tcl]
 
 namespace eval ldoop {
     variable root $::ldoop_home
@@ -304,13 +305,14 @@ proc ldoop::worst {values sense} {
     return [list $high_key $high]
 }
 
-# A SPICE-style value such as 3.72uS or 137megohm as a number
+# A SPICE-style value such as 3.72uS or 137megohm as a number, its unit
+# dropped before the library's own suffix reader takes it
 proc ldoop::spice_number {text} {
-    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt]?)(S|A|ohm|F|V|Hz)?$} $text -> mantissa suffix]} {
+    if {![regexp {^(.*?)(S|A|ohm|F|V|Hz)?$} $text -> number]
+        || [set value [mat::si_value $number]] eq {}} {
         error "ldo_op: cannot read the value '$text'"
     }
-    set scale [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1 k 1e3 meg 1e6 g 1e9 t 1e12} [string tolower $suffix]]
-    return [expr {$mantissa * $scale}]
+    return $value
 }
 
 # Targets of strategy (d) by device, quantity and load, read from the loop

@@ -76,6 +76,10 @@ test ldoop-spice-number {target values with scale suffixes and units} -body {
     lmap text {3.72uS 137megohm 40.3mS 595kohm 2uA} {format %.4g [ldoop::spice_number $text]}
 } -result {3.72e-06 1.37e+08 0.0403 5.95e+05 2e-06}
 
+test ldoop-spice-number-femto {a lower-case f is femto and an upper-case F a farad} -body {
+    lmap text {250f 250fF 2F} {format %.4g [ldoop::spice_number $text]}
+} -result {2.5e-13 2.5e-13 2}
+
 test ldoop-spice-number-garbled {a target that is not a value fails} -body {
     ldoop::spice_number 3.7.2uS
 } -returnCodes error -match glob -result {*cannot read the value '3.7.2uS'*}
