@@ -244,12 +244,7 @@ proc loopstudy::at_typical {folder strategy_file deck load} {
         [circuits $strategy_file $deck] $deck]
 }
 
-# The IBIAS source and the decks, where make netlists them from xschem/tb
-proc loopstudy::source_file {} {
-    variable root
-    return [file join $root build ldo tb ibias_source.spice]
-}
-
+# The decks, where make netlists them from xschem/tb
 proc loopstudy::deck {bench} {
     variable root
     switch -- $bench {
@@ -265,10 +260,7 @@ proc loopstudy::deck {bench} {
 proc loopstudy::circuits {strategy_file deck} {
     variable root
     variable macros
-    set files {}
-    if {![spicerun::defines $deck ibias_source]} {
-        lappend files [source_file]
-    }
+    set files [spicerun::ibias_source $root $deck]
     foreach macro $macros {
         lappend files [file join $root xschem study $macro]
     }
@@ -294,7 +286,8 @@ proc loopstudy::prepare {work} {
     set folders {}
     foreach corner $every {
         lappend folders [spicerun::prepare [file join $work ibias [dict get $corner name]] \
-            [spicerun::header $corner {iload 0}] [list [source_file]] [file join $root xschem study ibias.sp]]
+            [spicerun::header $corner {iload 0}] \
+            [spicerun::ibias_source $root [file join $root xschem study ibias.sp]] [file join $root xschem study ibias.sp]]
     }
     spicerun::run $folders
     set scale [dict create]

@@ -141,9 +141,13 @@ proc spicerun::header {corner {parameters {}}} {
     return $lines
 }
 
-# Whether a deck defines the named subcircuit itself
-proc spicerun::defines {path name} {
-    return [regexp -nocase -line "^\\.subckt\\s+$name\\s" [read_text $path]]
+# The netlisted IBIAS source of the LDO benches as a list of one file to
+# include, or an empty list when the deck carries the subcircuit itself
+proc spicerun::ibias_source {root deck} {
+    if {[regexp -nocase -line {^\.subckt\s+ibias_source\s} [read_text $deck]]} {
+        return {}
+    }
+    return [list [file join $root build ldo tb ibias_source.spice]]
 }
 
 # A run folder: the start-up file, and the deck made of the bench's title,

@@ -40,10 +40,7 @@ proc loopmeas_run {root cases} {
     set folders {}
     foreach {name bench circuit} $cases {
         set deck [file join $root $bench]
-        set includes {}
-        if {![spicerun::defines $deck ibias_source]} {
-            lappend includes [file join $root build ldo tb ibias_source.spice]
-        }
+        set includes [spicerun::ibias_source $root $deck]
         lappend includes [file join $root tests cases loops $circuit.spice]
         lappend folders [spicerun::prepare [file join [mat::outdir loopmeas] $name] $header $includes $deck]
     }
