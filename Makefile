@@ -9,11 +9,11 @@ XSCHEM := xschem -q -x -n -s --rcfile xschem/xschemrc
 SWEEPS := tests/cases/pair.tcl tests/cases/passarray.tcl tests/cases/mirror.tcl \
     tests/cases/caparray.tcl tests/cases/resarray.tcl tests/cases/guardring.tcl
 
-LDO_BENCHES := dc loop psrr
-BENCH_NETLISTS := $(LDO_BENCHES:%=build/ldo/tb/%.spice) build/ldo/tb/ibias_source.spice
+LDO_BENCHES := dc reg dropout loop psrr
+BENCH_NETLISTS := $(LDO_BENCHES:%=build/ldo/tb/%.spice) build/ldo/tb/pz.spice build/ldo/tb/ibias_source.spice
 BENCH_SOURCES := xschem/xschemrc xschem/ldo.sym $(wildcard xschem/tb/*.sch xschem/tb/*.sym)
 
-.PHONY: all prims draw rings unit review loopstudy ldo ldo-op benches test clean
+.PHONY: all prims draw rings unit review loopstudy ldo ldo-op ldo-hand benches test clean
 .DELETE_ON_ERROR:
 
 # The last line of a block's sign-off.  signoff calls a run OPEN when every
@@ -91,12 +91,17 @@ review:
 ldo-op: build/ldo/ldo.spice benches
 	tclsh tools/ldo_op.tcl
 
+# Equations (4) to (10) at tt beside the loop bench, and the pole search and
+# the EAF branch at every corner, written to doc/ldo_hand_analysis.md
+ldo-hand: build/ldo/ldo.spice benches
+	tclsh analysis/ldo_hand.tcl
+
 # The macromodel study of the LDO loop, its report and plots (outside CI)
 loopstudy: benches
 	command -v gnuplot >/dev/null 2>&1 || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
 	tclsh tools/loopstudy.tcl
 
-test: unit prims review ldo
+test: unit prims review ldo ldo-hand
 
 clean:
 	rm -rf build

@@ -114,12 +114,16 @@ proc ldoop::resistor_vector {name} {
     return "@r.xdut.x[string tolower $name].x0.rbody\[i\]"
 }
 
-# Names of every figure that a run must print
-proc ldoop::expected {devices} {
+# Names of every figure that a run must print.  extras are further figures
+# as pairs of name and ngspice vector.
+proc ldoop::expected {devices {extras {}}} {
     variable quantities
     variable nodes
     variable resistors
     set names {vin_v vout_v share_n2}
+    foreach {name vector} $extras {
+        lappend names $name
+    }
     foreach node $nodes {
         lappend names v_$node
     }
@@ -136,7 +140,7 @@ proc ldoop::expected {devices} {
 
 # The control block, which measures VIN's ripple on n2 at one frequency and
 # then runs the op that prints every figure
-proc ldoop::control {devices} {
+proc ldoop::control {devices {extras {}}} {
     variable quantities
     variable nodes
     variable resistors
@@ -153,6 +157,10 @@ proc ldoop::control {devices} {
         set figure [figure_name $name i]
         lappend saves [resistor_vector $name]
         lappend lines "let $figure = [resistor_vector $name]" "echo \"$figure = \$&$figure\""
+    }
+    foreach {name vector} $extras {
+        lappend saves $vector
+        lappend lines "let $name = $vector" "echo \"$name = \$&$name\""
     }
     dict for {device model} $devices {
         foreach quantity $quantities {
@@ -175,14 +183,14 @@ proc ldoop::control {devices} {
 }
 
 # The psrr bench with its control block replaced by ours
-proc ldoop::bench {psrr devices path} {
+proc ldoop::bench {psrr devices path {extras {}}} {
     set lines [split [spicerun::read_text $psrr] \n]
     set start [lsearch -exact $lines .control]
     set end [lsearch -exact $lines .endc]
     if {$start < 0 || $end < $start} {
         error "ldo_op: $psrr has no control block"
     }
-    set text [join [concat [lrange $lines 0 [expr {$start - 1}]] [control $devices] \
+    set text [join [concat [lrange $lines 0 [expr {$start - 1}]] [control $devices $extras] \
         [lrange $lines [expr {$end + 1}] end]] \n]
     spicerun::write_text $path $text
     return $path

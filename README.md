@@ -36,10 +36,14 @@ The loop study also needs gnuplot for its plots (Debian's `gnuplot-nox`), which
 On a fresh machine, from the repository root:
 
     make ldo      # the main job: netlist the LDO schematic and its testbenches and sign the LDO off
-    make test     # unit tests, the primitive sweep, the LDO and their sign-offs; this is what CI runs
+    make test     # unit tests, the primitive sweep, the LDO, their sign-offs and the hand analysis; this is what CI runs
 
 `make prims` draws every primitive sweep case, checks its guard rings and signs
 them off. `make ldo-op` writes the LDO's operating-point report `doc/ldo_op.md`.
+`make ldo-hand` writes the hand analysis `doc/ldo_hand_analysis.md` (equations (4)
+to (10) of the paper beside the loop bench, and the pole search and EAF branch at
+every corner), and fails on any failure that `tests/cases/ldo_hand_misses.txt`
+does not list; `make test` runs it.
 `make loopstudy` regenerates the loop study report and its plots; it runs
 outside CI, in about five minutes on 8 cores.
 
