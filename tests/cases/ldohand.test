@@ -148,3 +148,46 @@ test ldohand-listed-garbled {a line with no reason fails, and so does a missing 
     set path [ldohand_bode {"pz/*"}]
     list [catch {ldohand::listed $path}] [catch {ldohand::listed [file join [tcltest::temporaryDirectory] none.txt]}]
 } -result {1 1}
+
+# The pole-search deck on stand-ins with one known pole each, at 1e6 rad/s in the left or the
+# right half-plane. VSENSE drives a transconductance into 1 kohm and 1 nF, whose node VOUT
+# follows, so the opened loop has that pole and the tie's own pole at 1e3 rad/s.
+set ldohand_standin {* Stand-in LDO with one pole
+.subckt ldo vin vss vref ibias vout vsense
+Gin vss node vref vsense 1e-3
+Rnode node vss {r}
+Cnode node vss 1n
+Eout vout vss node vss 1
+Rdivider vsense vss 480k
+Rbias ibias vss 10k
+.ends
+}
+
+proc ldohand_pz {root} {
+    set work [mat::outdir ldohand_pz]
+    set corner [dict create name tt process tt vdd 1.8 temp 27]
+    set deck [file join $root build ldo tb pz.spice]
+    set folders [dict create]
+    foreach {name r} {stable 1k unstable -1k} {
+        set standin [file join $work $name.spice]
+        spicerun::write_text $standin [string map [list {{r}} $r] $::ldohand_standin]
+        dict set folders $name [spicerun::prepare [file join $work $name] \
+            [spicerun::header $corner {iload 0 tie 1u}] [list {*}[spicerun::ibias_source $root $deck] $standin] $deck]
+    }
+    spicerun::run [dict values $folders]
+    set verdicts [dict create]
+    dict for {name folder} $folders {
+        lassign [ldohand::search $folder] poles gave_up
+        dict set verdicts $name [list {*}[ldohand::pz_verdict $poles $gave_up 2] $poles]
+    }
+    return $verdicts
+}
+
+test ldohand-pz-deck {the deck finds the stand-in's pole, and its right-half-plane twin fails} -body {
+    set verdicts [ldohand_pz $root]
+    set stable [dict get $verdicts stable]
+    set unstable [dict get $verdicts unstable]
+    list [lrange $stable 0 1] [expr {abs([ldohand::dominant $stable] / 1e3 - 1) < 1e-3}] \
+        [lrange $unstable 0 1] \
+        [llength [lmap pole [lindex $stable 2] {expr {abs([lindex $pole 0] / -1e6 - 1) < 1e-3 ? 1 : [continue]}}]]
+} -result {{decided 0} 1 {decided 1} 1}
