@@ -57,8 +57,11 @@ specification was not eased for any of the findings.
        53.0 degrees and -43.3 dB at 10 kHz. It stays in the report as a comparison only and is
        not built, because the specification names the EAF branch and Cm as parts of the circuit.
        The study chose (d). The ``pm`` and ``psrr_10k`` rows judge the transistor-level LDO, which
-       waits on ``unbuilt:ldo:schematic`` and ``unbuilt:ldo:layout``, and the hand-analysis
-       comparison waits on ``unbuilt:ldo:hand_analysis``.
+       waits on ``unbuilt:ldo:layout``. ``make ldo-hand`` (report ``doc/ldo_hand_analysis.md``)
+       compares the hand figures with the loop bench at tt. P1 agrees within 2 % once n1 carries
+       Ck times one plus the EAF gain and Ct1, and the crossover within 31 % at 5 mA. At zero load
+       the hand crossover is 530 kHz against 215 kHz, a listed miss in
+       ``tests/cases/ldo_hand_misses.txt`` that ``doc/ldo.md`` explains.
      - partly
    * - R2
      - A class-A second stage cannot pull the pass gate down in time on a 0 to 5 mA step with a
@@ -92,7 +95,9 @@ specification was not eased for any of the findings.
        ``tests/cases/loops/positive.spice``. ngspice's pole search is unreliable on these loops,
        so the study accepts a search only when it finds the strategy's usual number of poles or
        reaches 1e11 rad/s, and tries again with other DC ties otherwise. Five points of (a), (b)
-       and (c) stay undecided. The transistor-level check waits on ``unbuilt:ldo:hand_analysis``.
+       and (c) stay undecided. On the transistor-level schematic the same search
+       (``xschem/tb/pz.sch``, run by ``make ldo-hand`` at 45 points) decides at none of them, a
+       listed miss, so R3 is not yet shown on the schematic.
      - partly
    * - R4
      - An MK1 driven from n2 leaves saturation. n2 moves from 0.20 V at the dropout point (sf,
@@ -108,9 +113,9 @@ specification was not eased for any of the findings.
        of millivolts over the load, and the EAF gain is the ratio Rok/Rs. That gain is 0.19 by
        design, as in (b), so the "gain above 10" of this row, written for a common-source MK1,
        does not apply to it, and ``doc/ldo.md`` gives the reasoning. The loop study prints
-       n1, n2, nk and gmk1 of (d) at every corner at 0 and 5 mA. The hand analysis prints n2, nk
-       and the region of every device of the transistor-level loop, and waits on
-       ``unbuilt:ldo:hand_analysis``.
+       n1, n2, nk and gmk1 of (d) at every corner at 0 and 5 mA. The hand analysis
+       (``make ldo-hand``) prints n2, nk and the regions of MK1, MK2 and MF of the schematic at
+       every corner at 0 and 5 mA, and all three stay in saturation or weak inversion.
      - partly
    * - R5
      - One deck cannot serve both ``signoff`` and CACE. ``signoff`` supplies the models,
@@ -178,9 +183,10 @@ specification was not eased for any of the findings.
        layout change.
      - The pass array alone is already judged this way. The ``pass_drop`` row of
        ``signoff/prims.toml`` simulates the RC-extracted ``mpo_ldo`` at 5 mA with its gate at
-       0.15 V and VIN 1.44 V, and gave 144.5 mV at sf_cold (``make prims``). The ``dropout`` row on
-       the RC-extracted LDO waits on ``unbuilt:ldo:bench_dropout`` and ``unbuilt:ldo:layout``, and
-       the measured budget on ``unbuilt:doc:ci_budget``.
+       0.15 V and VIN 1.44 V, and gave 144.5 mV at sf_cold (``make prims``). The ``dropout`` bench
+       exists and gives 159.8 mV at sf_cold on the schematic (``make ldo``). The row on the
+       RC-extracted LDO waits on ``unbuilt:ldo:layout``, and the measured budget on
+       ``unbuilt:doc:ci_budget``.
      - partly
 
 Second review
@@ -356,7 +362,8 @@ Findings of the second review
        of the extracted LDO, these 45 runs take about 135 CPU-minutes, more than the 80 that the CI
        budget gives the whole LDO, so ``doc/ci_budget.md`` must carry them.
      - On the macromodel the loop study's pole search covers every corner and load (R3). The
-       schematic ``pz`` check waits on ``unbuilt:ldo:hand_analysis``, the small-step bench on
+       schematic ``pz`` check runs in ``make ldo-hand``, but ngspice's search decides at none of
+       the 45 points (a listed miss). The small-step bench waits on
        ``unbuilt:ldo:bench_load_step`` and its cost on ``unbuilt:doc:ci_budget``. The Makefile has
        no ``stability`` target yet.
      - partly

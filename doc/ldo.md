@@ -20,7 +20,8 @@ which set its targets.
 ## The transistor-level schematic
 
 `make ldo` netlists `xschem/ldo.sch` with xschem into `build/ldo/ldo.spice`, netlists the
-testbenches `dc`, `loop` and `psrr` of `xschem/tb/`, and runs `signoff run signoff/ldo.toml`. Until
+testbenches `dc`, `reg`, `dropout`, `loop` and `psrr` of `xschem/tb/`, and runs
+`signoff run signoff/ldo.toml`. Until
 the layout exists, `signoff` holds the schematic to every row through the row's `schematic` item,
 and the rows themselves stand in `signoff/pending`. Each bench feeds IBIAS from the corner's own
 source (`xschem/tb/ibias_source.sch`), 0.48 V over 480 kohm of `res_xhigh_po` with the kit's
@@ -94,9 +95,8 @@ devices carry femtoamperes, so the path takes no part in the small-signal loop.
 
 ### Results on the schematic
 
-From `signoff run signoff/ldo.toml` on this schematic (SIGNOFF OPEN, every binding row pending for
-want of a layout or a bench). It took 54 s on 8 cores and 6.4 CPU-minutes (user and system), the
-fault included.
+From `make ldo` on this schematic (SIGNOFF OPEN, every binding row pending for want of a layout or
+a bench). It took 89 s on 8 cores and 10.0 CPU-minutes (user and system), the two faults included.
 
 | row | worst on the schematic | limit | margin | where |
 | --- | --- | --- | --- | --- |
@@ -108,13 +108,32 @@ fault included.
 | gm | 16.8 dB | 10 dB at least | 6.8 dB | sf_hot, 100 uA |
 | psrr_10k | -41.6 dB | -40 dB at most | 1.6 dB | sf_cold, zero load |
 | psrr_10k_mc | -43.7 dB | -40 dB at most | 3.7 dB | tt, zero load, sample 15 |
-| psrr_1m (stretch) | -0.99 dB | -20 dB at most | missed by 19 dB | ss_hot, 5 mA |
+| dropout | 159.8 mV | 250 mV at most | 90 mV | sf_cold |
+| load_reg | 0.0156 mV/mA | 1 mV/mA at most | 0.98 mV/mA | fs_hot |
+| line_reg (stretch) | 2.25 mV/V | 5 mV/V at most | 2.75 mV/V | sf_cold |
+| psrr_1m (stretch) | -1.15 dB | -20 dB at most | missed by 19 dB | ss_hot, 5 mA |
 
 The planted `ck_fifth` fault (Ck's units cut to 8.9 um by 8.9 um, a fifth of their value) is caught
-by the `pm` row, at 25.7 degrees (sf_hot, zero load).
+by the `pm` row, at 25.7 degrees (sf_hot, zero load). The planted `pass_halved` fault (MPO with 40
+of its 80 fingers) is not caught on the schematic. Its worst dropout is 216.7 mV against 159.8 mV
+for the whole device, both at sf_cold, so the halved device still meets the 250 mV row. We do not
+make the pass device smaller to catch the fault. The layout's wiring from VIN through the pass array to VOUT adds to both figures, and
+the fault stays an open row (`ldo:faults:pass_halved`) until it is judged on the extracted LDO.
 
-The rows without a bench yet are `dropout`, `load_reg`, `undershoot`, `overshoot`,
-`startup_settle` and `startup_peak`. The macromodel's typed load-step deck
+The `reg` bench solves six operating points afresh: zero load and 5 mA at the corner VIN, then VIN
+at 1.6 V and 1.95 V at zero load and at 5 mA. It prints `load_reg_mv_per_ma` and two values of
+`line_reg_mv_per_v`, one for each load, and each printed value is judged. The load regulation is
+tens of microvolts for each milliampere, because the loop gain at DC is about 1e5, so the bench is
+listed with `as_printed` for that figure. The `dropout` bench takes VOUT at the corner VIN and
+5 mA, lowers VIN in 20 mV steps until VOUT falls 1 % below that value, and then halves the last
+step 12 times. In a tuning run a plain DC sweep gave the same figures within 0.02 mV, but it
+needed gmin stepping at most of its 800 points and took about 110 s a corner, against 7 s for the
+search.
+`tests/cases/regbench.test` runs both benches on stand-in LDOs with a known output resistance,
+line slope and dropout, with VOUT rising and falling, and on one that never drops out, which must
+print no figure.
+
+The rows without a bench yet are `undershoot`, `overshoot`, `startup_settle` and `startup_peak`. The macromodel's typed load-step deck
 (`benches/ldo/load_step.sp`), run on this schematic at the nine corners in a tuning run, gives
 236 to 360 mV of undershoot and 149 to 242 mV of overshoot against the 150 mV rows. The transient
 path therefore still needs design work, with its bench, before those rows can be met.
@@ -161,6 +180,110 @@ Attempt 7's figures are those of the xschem netlist, whose junction areas cost a
 against the scratch netlist. Attempts 10 to 12 feed MK1 enough at the cold corners (nk at least
 41 mV at 5 mA) but each misses `psrr_10k` or `pm`, so the schematic keeps attempt 9 and lists the
 U2 miss.
+
+### Hand analysis
+
+`make ldo-hand` (`analysis/ldo_hand.tcl`) writes `doc/ldo_hand_analysis.md`, and `make test` runs
+it. It reads gm, gds and the BSIM capacitances of every MOS, the MIM capacitances and the resistor
+currents from an ngspice operating point at tt, zero load and 5 mA, and evaluates equations (4) to
+(10) of the paper. Our circuit has no second EAF gain stage, so gmk1 is the branch's
+transconductance from n2 into nk, 1/(Rs + 1/gm(MK1)), and gmk2 is the conductance at nk (1/Rok).
+The output pole is (gmp + gmf) Cm / ((Cm + Cgg) Cop), with Cop the 100 pF load plus the devices on
+VOUT. The hand crossover is where the magnitude of equation (3), with that output pole and with n1
+as it is, falls through 1. The figures below come from the committed report.
+
+| figure at tt | hand, zero load | loop bench, zero load | hand, 5 mA | loop bench, 5 mA |
+| --- | --- | --- | --- | --- |
+| A_DC, equation (4) | 1.48e5 | 1.36e5 | 2.48e5 | 2.34e5 |
+| P1, equation (5) | 18 Hz | | 14.4 Hz | |
+| P1 with n1 as it is | 11.0 Hz | 11.1 Hz | 9.52 Hz | 9.69 Hz |
+| UGF, equation (10) | 2.66 MHz | | 3.56 MHz | |
+| UGF of equation (3) with n1 as it is and the output pole | 530 kHz | 215 kHz | 1.73 MHz | 1.32 MHz |
+
+Equation (5) multiplies Ck by the EAF loop's gain, gmII Ro2 gmk1 Rok, which is right only when that
+gain is large. Here it is 3.8 at zero load (20.6 from n1 to n2 and 0.19 from n2 to nk), so n1 sees
+Ck times 4.8, plus Ct1 (16.2 pF), which the equation leaves out. With that, n1 carries 71 pF over
+203 Mohm and P1 agrees with the bench within 2 % at both loads. The rule of the plan is 40 %.
+
+The crossover agrees at 5 mA (31 % high) but not at zero load, which is a listed miss. At zero load
+the output pole (230 kHz) sits at the crossover, so every pole and zero near 200 kHz counts.
+Equation (8), with gmk2 read as 1/Rok, puts Z1 at 69 kHz, where it lifts the hand gain near 200 kHz
+about threefold. In our circuit nk is driven through Rok, and the zero of Ck and Rk lies near
+1/(2 pi Ck Rk), 670 kHz. With Z1 there the same model crosses at 252 kHz at zero load, within 17 %
+of the bench, but at 362 kHz against 1.32 MHz at 5 mA. No single reading of Z1 fits both loads,
+because equation (3) leaves out the pole that goes with Z2 (the point near 110 kHz where Rt1 takes
+over from Ct1) and the change of the EAF gain with load. The report prints both crossovers.
+Equation (10) gives 2.7 and 3.6 MHz, because it also leaves out the output pole.
+
+The hand analysis also judges, at every corner, the region of MK1, MK2 and MF and the spread of
+gm(MK1) between zero load and 5 mA. Every one of the three devices stays in saturation or weak
+inversion everywhere. The gm(MK1) spread is the U2 miss again (1.78 at tt, 2.97 at ff_cold, 14.1
+at fs_cold, 46.6 at sf_cold and 106 at ss_cold), listed in `tests/cases/ldo_hand_misses.txt`.
+
+ngspice's pole search of the loop opened at VSENSE (`xschem/tb/pz.sch`, with the study's DC tie)
+runs at the nine corners and five loads and does not decide on this netlist. The schematic is a
+network of 293 equations. At every point the last search tried either gives up, finds another
+number of poles than the 292 that most first searches find, returns one complex root many times
+(143 times at tt and zero load with the first tie), or returns 77 to 235 roots in the right
+half-plane (at tt and zero load with the second tie, 138 of them, all between 1 and 1e5 rad/s). None of those roots shows in the loop, supply-rejection or DC benches, so we read them as a
+failure of the search, not of the circuit, but the check cannot say so. It therefore fails at all
+45 points, and the failure is a listed miss. The same deck finds the single pole of a stand-in, and
+its right-half-plane twin, in `tests/cases/ldohand.test`. Stability of the EAF, Cm and boost loops
+on the schematic is still judged by no decided check. The small-step bench of the plan, which
+looks at the ringing of every loop together, is the next candidate for that.
+
+### Second attempts
+
+Each row that the schematic missed in the previous issue got a second attempt in tuning runs of
+scratch netlists with `tools/spicerun.tcl` at the nine corners (not a committed command). None of
+them met every row, so the schematic is unchanged.
+
+For U2 (gm(MK1) spread) the starving comes from Rs. It draws (x - n2)/Rs from x, which grows by
+about 0.4 uA from zero load to 5 mA at every corner. At the cold corners MK2 gives only 0.63 to
+0.74 uA while Rs takes 0.87 to 0.91 uA at 5 mA. Reviving MK1 costs loop gain at 10 kHz at heavy load
+(a diagnostic with an ideal 0.6 uA into x dropped it from 51.3 to 42.7 dB at sf_cold and 5 mA),
+which is why attempts 10 to 12 lost `psrr_10k`. The second attempt therefore added gain at 5 mA
+through a longer pass device.
+
+| attempt | change | worst pm (deg) | worst psrr_10k (dB) | worst psrr_1m (dB) | worst gm(MK1) spread |
+| --- | --- | --- | --- | --- | --- |
+| this schematic | | 48.2 | -41.6 | -1.15 | 106 (ss_cold) |
+| 13 | MK2 at 16 units, MPO at L 0.25 um and W 9.72 um a finger | 41.3 | -41.9 | +0.06 | 1.63 |
+| 14 | 13 with Ct1 at 30 units and Mt1 at L 2 um | 43.8 | -41.2 | +0.60 | 1.63 |
+| 15 | 14 with MPO at L 0.22 um and W 8.56 um a finger | 44.9 (ff_hot, zero load) | -41.3 | +0.58 | 1.62 |
+
+Attempt 15 meets U2 and every judged row except `pm`, by 0.1 degree at ff_hot and zero load. The
+longer MPO raises its zero-load gm and the crossover there (MPO alone at L 0.25 um took 7 degrees at
+that point), while MK2 at 16 units alone cost nothing. A smaller MF, which would lower MPO's
+zero-load current, is the next thing to try.
+
+The stretch row `psrr_1m` looks out of reach for this architecture at 5 mA. Even with n2 following
+VIN exactly, MPO's gds (1.8 to 3 mS at 5 mA) passes the ripple against the 0.63 mS of the 100 pF at
+1 MHz, about 0 dB before the loop acts, and the crossover at 5 mA is only 0.9 to 1.8 MHz. At ss_hot
+the loop gain at 1 MHz is +1.1 dB. Reaching -20 dB needs a crossover near 10 MHz at full load. The
+longer pass device of attempts 13 to 15 made the row worse.
+
+For the load step, probes of n2, hn, hp, n1 and nk showed three limits. The pull-down arrives late,
+because ga must fall about 150 mV before MA outgrows its sink (MTN carries 0.03 uA 40 ns into the
+edge at tt, 21 uA at 60 ns, and VOUT bottoms at 55 ns). After the path has moved n2 by about 0.5 V,
+the EAF branch pushes n1 the wrong way (15 to 35 mV at tt), and n1 takes 1 to 1.5 us to slew back
+on the first stage's 0.75 uA, while the sense capacitors have forgotten the event. And with more
+current the path rings between pull-down and pull-up with a period of about 40 ns.
+
+| attempt | change | worst undershoot (mV) | worst overshoot (mV) | worst pm (deg) |
+| --- | --- | --- | --- | --- |
+| this schematic | | 360 (ss_hot) | 242 (ss_hot) | 48.2 |
+| 16 | MAR, MA, MBR, MB at W 4 um, L 1 um; MSA and MSB at 5 units; Ctra and Ctrb at 2 units; MTNL and MTPL at W 40 um | 393 (fs_hot) | 226 (fs_hot) | 46.5 |
+| 17 | 16 with MTNL and MTPL back at W 20 um | 325 (fs_hot) | 223 (fs_hot) | 46.2 |
+| 18 | 17 with the sense diodes behind `nfet_01v8` W 0.42 um, L 20 um, for a longer memory | 488 (fs_hot) | 583 (ff_hot) | 44.2 |
+
+Attempt 17 cut the early part of each excursion (the first 0.5 us) to 160 to 325 mV and 76 to
+116 mV, but the late part, while n1 recovers, stays above 150 mV. Attempt 18 shows that holding the
+path through that recovery removes the late part (82 to 131 mV at tt and the cold corners), but it
+found no operating point at the ss corners and settled into a limit cycle at the hot ones. Sizing
+the present path will not reach 150 mV. It needs a memory of 1 to 2 us with a gain low enough to
+stay stable hot, or a first stage whose n1 follows the load, as the replica bias of strategy (b)
+would give.
 
 ## Compensation
 
@@ -374,7 +497,12 @@ from xschem, whose IBIAS source is a slightly different network for the search, 
   are narrow (1.6 dB of `psrr_10k`, 3.2 degrees of `pm`), and the layout's parasitics will take some
   of them.
 - gm(MK1) moves by more than a factor of 2 at the four cold corners (U2), up to 106 at ss_cold.
+  The second attempt (attempt 15) met it but missed `pm` by 0.1 degree.
 - The transient path misses the load-step rows on the schematic (236 to 360 mV of undershoot in a
-  tuning run), and the load-step, dropout, regulation and start-up benches are not drawn yet.
-- The stretch row `psrr_1m` is missed, at -0.99 dB at ss_hot and 5 mA.
+  tuning run), and the load-step, start-up, line-step and noise benches are not drawn yet.
+- The stretch row `psrr_1m` is missed, at -1.15 dB at ss_hot and 5 mA.
+- The `pass_halved` fault is not caught on the schematic (216.7 mV against the 250 mV row).
+- The pole search of the loop opened at VSENSE does not decide on the schematic at any of the 45
+  points, and the hand crossover at zero load is 2.5 times the bench's. Both are listed misses of
+  the hand analysis.
 - The macromodel study below still has ideal capacitors and no mismatch. The schematic has both.
