@@ -225,12 +225,20 @@ runs at the nine corners and five loads and does not decide on this netlist. The
 network of 293 equations. At every point the last search tried either gives up, finds another
 number of poles than the 292 that most first searches find, returns one complex root many times
 (143 times at tt and zero load with the first tie), or returns 77 to 235 roots in the right
-half-plane (at tt and zero load with the second tie, 138 of them, all between 1 and 1e5 rad/s). None of those roots shows in the loop, supply-rejection or DC benches, so we read them as a
-failure of the search, not of the circuit, but the check cannot say so. It therefore fails at all
-45 points, and the failure is a listed miss. The same deck finds the single pole of a stand-in, and
-its right-half-plane twin, in `tests/cases/ldohand.test`. Stability of the EAF, Cm and boost loops
-on the schematic is still judged by no decided check. The small-step bench of the plan, which
-looks at the ringing of every loop together, is the next candidate for that.
+half-plane (135 at tt and zero load with the second tie). None of those roots shows in the loop,
+supply-rejection or DC benches, so we read them as a failure of the search, not of the circuit, but
+the check cannot say so. It therefore fails at all 45 points, and the failure is a listed miss. The same deck finds the single pole of a stand-in, and
+its right-half-plane twin, in `tests/cases/ldohand.test`. The first real poles that the search
+returns before it fails are plausible: at tt and zero load it finds -69 rad/s (11 Hz, the loop
+bench's dominant pole), then -6.2e4, -4.9e5, -2.7e6 and -5.9e6 rad/s. As a second attempt we
+replaced every device of the schematic by its small-signal equivalent at the tt operating point
+(gm, gds, gmbs, the gate capacitances and the junctions, each resistor at its resistance and each
+MIM array at its value, held at VSENSE), a linear network of 39 poles, in a one-off script outside
+the repository. The search found the same five real poles and then returned one complex root,
+-3.6e6 rad/s at 1e8 rad/s, 17 times with its conjugate, so a smaller network does not help.
+Stability of the EAF, Cm and boost loops on the schematic is still judged by no decided check. The
+small-step bench of the plan, which looks at the ringing of every loop together, is the next
+candidate for that.
 
 ### Second attempts
 
