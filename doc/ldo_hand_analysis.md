@@ -109,49 +109,49 @@ ngspice's `pz` runs on `build/ldo/tb/pz.spice` at every corner and load, with th
 - `gmk1_ratio/ff_cold` (listed miss): gm(MK1) moves by a factor of 2.97 between zero load and 5 mA at ff_cold (9.54 uS, 3.21 uS). MK1 starves at 5 mA at the cold corners, as for ss_cold
 - `gmk1_ratio/sf_cold` (listed miss): gm(MK1) moves by a factor of 46.60 between zero load and 5 mA at sf_cold (4.4 uS, 94.4 nS). MK1 starves at 5 mA at the cold corners, as for ss_cold
 - `gmk1_ratio/fs_cold` (listed miss): gm(MK1) moves by a factor of 14.10 between zero load and 5 mA at fs_cold (5.11 uS, 362 nS). MK1 starves at 5 mA at the cold corners, as for ss_cold
-- `pz/tt/0` (listed miss): 135 right-half-plane poles at tt, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/tt/10u` (listed miss): no pole search decides at tt, 10 uA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/tt/100u` (listed miss): 103 right-half-plane poles at tt, 100 uA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/tt/1m` (listed miss): no pole search decides at tt, 1 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/tt/5m` (listed miss): no pole search decides at tt, 5 mA (277 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/ss_cold/0` (listed miss): 159 right-half-plane poles at ss_cold, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/ss_cold/10u` (listed miss): no pole search decides at ss_cold, 10 uA (the root -3.541e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/ss_cold/100u` (listed miss): no pole search decides at ss_cold, 100 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/ss_cold/1m` (listed miss): no pole search decides at ss_cold, 1 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/ss_cold/5m` (listed miss): 192 right-half-plane poles at ss_cold, 5 mA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/ss_hot/0` (listed miss): no pole search decides at ss_hot, zero load (the root -2.988e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/ss_hot/10u` (listed miss): no pole search decides at ss_hot, 10 uA (244 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/ss_hot/100u` (listed miss): no pole search decides at ss_hot, 100 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/ss_hot/1m` (listed miss): no pole search decides at ss_hot, 1 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/ss_hot/5m` (listed miss): no pole search decides at ss_hot, 5 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/ff_cold/0` (listed miss): no pole search decides at ff_cold, zero load (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/ff_cold/10u` (listed miss): no pole search decides at ff_cold, 10 uA (the root -1.368e+11+j0 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/ff_cold/100u` (listed miss): 128 right-half-plane poles at ff_cold, 100 uA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/ff_cold/1m` (listed miss): no pole search decides at ff_cold, 1 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/ff_cold/5m` (listed miss): 77 right-half-plane poles at ff_cold, 5 mA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/ff_hot/0` (listed miss): 228 right-half-plane poles at ff_hot, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/ff_hot/10u` (listed miss): no pole search decides at ff_hot, 10 uA (the root -4.323e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/ff_hot/100u` (listed miss): no pole search decides at ff_hot, 100 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/ff_hot/1m` (listed miss): no pole search decides at ff_hot, 1 mA (271 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/ff_hot/5m` (listed miss): no pole search decides at ff_hot, 5 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/sf_cold/0` (listed miss): 161 right-half-plane poles at sf_cold, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/sf_cold/10u` (listed miss): no pole search decides at sf_cold, 10 uA (the root -3.532e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/sf_cold/100u` (listed miss): no pole search decides at sf_cold, 100 uA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/sf_cold/1m` (listed miss): no pole search decides at sf_cold, 1 mA (the root -3.537e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/sf_cold/5m` (listed miss): 86 right-half-plane poles at sf_cold, 5 mA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/fs_cold/0` (listed miss): 230 right-half-plane poles at fs_cold, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/fs_cold/10u` (listed miss): no pole search decides at fs_cold, 10 uA (the root -3.154e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/fs_cold/100u` (listed miss): no pole search decides at fs_cold, 100 uA (274 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/fs_cold/1m` (listed miss): no pole search decides at fs_cold, 1 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/fs_cold/5m` (listed miss): no pole search decides at fs_cold, 5 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/sf_hot/0` (listed miss): 140 right-half-plane poles at sf_hot, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/sf_hot/10u` (listed miss): no pole search decides at sf_hot, 10 uA (the root -4.227e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/sf_hot/100u` (listed miss): 235 right-half-plane poles at sf_hot, 100 uA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/sf_hot/1m` (listed miss): no pole search decides at sf_hot, 1 mA (the root -5.035e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/sf_hot/5m` (listed miss): no pole search decides at sf_hot, 5 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/fs_hot/0` (listed miss): 114 right-half-plane poles at fs_hot, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/fs_hot/10u` (listed miss): no pole search decides at fs_hot, 10 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/fs_hot/100u` (listed miss): no pole search decides at fs_hot, 100 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/fs_hot/1m` (listed miss): no pole search decides at fs_hot, 1 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `pz/fs_hot/5m` (listed miss): no pole search decides at fs_hot, 5 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point and with every tie it gives up, finds another pole count, repeats one complex root up to 143 times, or returns a hundred or more right-half-plane roots between 1 and 1e5 rad/s for a loop whose benches show none of them
-- `agreement/ugf/0` (listed miss): the crossover at tt, zero load is 530 kHz by hand and 215 kHz on the loop bench. equation (8), with gmk2 taken as the conductance at nk, puts Z1 near 69 kHz, below the zero-load crossover, but in this circuit nk is driven through Rok and the zero of Ck and Rk lies at 1/(Ck Rk), near 670 kHz; the report's row with Z1 there crosses within 40 % of the loop bench, as doc/ldo.md explains
+- `pz/tt/0` (listed miss): 135 right-half-plane poles at tt, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/tt/10u` (listed miss): no pole search decides at tt, 10 uA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/tt/100u` (listed miss): 103 right-half-plane poles at tt, 100 uA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/tt/1m` (listed miss): no pole search decides at tt, 1 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/tt/5m` (listed miss): no pole search decides at tt, 5 mA (277 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_cold/0` (listed miss): 159 right-half-plane poles at ss_cold, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_cold/10u` (listed miss): no pole search decides at ss_cold, 10 uA (the root -3.541e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_cold/100u` (listed miss): no pole search decides at ss_cold, 100 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_cold/1m` (listed miss): no pole search decides at ss_cold, 1 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_cold/5m` (listed miss): 192 right-half-plane poles at ss_cold, 5 mA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_hot/0` (listed miss): no pole search decides at ss_hot, zero load (the root -2.988e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_hot/10u` (listed miss): no pole search decides at ss_hot, 10 uA (244 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_hot/100u` (listed miss): no pole search decides at ss_hot, 100 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_hot/1m` (listed miss): no pole search decides at ss_hot, 1 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_hot/5m` (listed miss): no pole search decides at ss_hot, 5 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_cold/0` (listed miss): no pole search decides at ff_cold, zero load (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_cold/10u` (listed miss): no pole search decides at ff_cold, 10 uA (the root -1.368e+11+j0 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_cold/100u` (listed miss): 128 right-half-plane poles at ff_cold, 100 uA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_cold/1m` (listed miss): no pole search decides at ff_cold, 1 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_cold/5m` (listed miss): 77 right-half-plane poles at ff_cold, 5 mA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_hot/0` (listed miss): 228 right-half-plane poles at ff_hot, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_hot/10u` (listed miss): no pole search decides at ff_hot, 10 uA (the root -4.323e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_hot/100u` (listed miss): no pole search decides at ff_hot, 100 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_hot/1m` (listed miss): no pole search decides at ff_hot, 1 mA (271 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_hot/5m` (listed miss): no pole search decides at ff_hot, 5 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_cold/0` (listed miss): 161 right-half-plane poles at sf_cold, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_cold/10u` (listed miss): no pole search decides at sf_cold, 10 uA (the root -3.532e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_cold/100u` (listed miss): no pole search decides at sf_cold, 100 uA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_cold/1m` (listed miss): no pole search decides at sf_cold, 1 mA (the root -3.537e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_cold/5m` (listed miss): 86 right-half-plane poles at sf_cold, 5 mA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_cold/0` (listed miss): 230 right-half-plane poles at fs_cold, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_cold/10u` (listed miss): no pole search decides at fs_cold, 10 uA (the root -3.154e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_cold/100u` (listed miss): no pole search decides at fs_cold, 100 uA (274 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_cold/1m` (listed miss): no pole search decides at fs_cold, 1 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_cold/5m` (listed miss): no pole search decides at fs_cold, 5 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_hot/0` (listed miss): 140 right-half-plane poles at sf_hot, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_hot/10u` (listed miss): no pole search decides at sf_hot, 10 uA (the root -4.227e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_hot/100u` (listed miss): 235 right-half-plane poles at sf_hot, 100 uA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_hot/1m` (listed miss): no pole search decides at sf_hot, 1 mA (the root -5.035e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_hot/5m` (listed miss): no pole search decides at sf_hot, 5 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_hot/0` (listed miss): 114 right-half-plane poles at fs_hot, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_hot/10u` (listed miss): no pole search decides at fs_hot, 10 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_hot/100u` (listed miss): no pole search decides at fs_hot, 100 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_hot/1m` (listed miss): no pole search decides at fs_hot, 1 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_hot/5m` (listed miss): no pole search decides at fs_hot, 5 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `agreement/ugf/0` (listed miss): the crossover at tt, zero load is 530 kHz by hand and 215 kHz on the loop bench. Equation (3) with Z1 from equation (8), where gmk2 is taken as the conductance at nk, crosses at 530 kHz against 215 kHz on the loop bench; with Z1 at 1/(Ck Rk) instead it crosses at 252 kHz at zero load but at 362 kHz against 1.32 MHz at 5 mA, so no single reading of Z1 fits this circuit at both loads, as doc/ldo.md explains
