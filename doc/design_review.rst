@@ -59,8 +59,8 @@ specification was not eased for any of the findings.
        The study chose (d). The ``pm`` and ``psrr_10k`` rows judge the transistor-level LDO, which
        waits on ``unbuilt:ldo:layout``. ``make ldo-hand`` (report ``doc/ldo_hand_analysis.md``)
        compares the hand figures with the loop bench at tt. P1 agrees within 2 % once n1 carries
-       Ck times one plus the EAF gain and Ct1, and the crossover within 31 % at 5 mA. At zero load
-       the hand crossover is 530 kHz against 215 kHz, a listed miss in
+       Ck times one plus the EAF gain and Ct1, and the crossover within 18 % at 5 mA. At zero load
+       the hand crossover is 525 kHz against 215 kHz, a listed miss in
        ``tests/cases/ldo_hand_misses.txt`` that ``doc/ldo.md`` explains.
      - partly
    * - R2

@@ -79,6 +79,10 @@ test ldohand-node-capacitance-missing {a device on the node without its capacita
     list [catch {ldohand::node_capacitance [dict create ma_cgg 1e-15] [dict create MA {n1 n1 s VSS}] n1} message] $message
 } -result {1 {ldo_hand: the operating point holds no ma_cdd}}
 
+test ldohand-n1-floor {n1 keeps at least 250 fF, and more when its devices bring more} -body {
+    list [ldohand::n1_capacitance 46e-15] [ldohand::n1_capacitance 300e-15] [catch {ldohand::n1_capacitance abc}]
+} -result {2.5e-13 3e-13 1}
+
 # Pole-search verdicts
 test ldohand-pz-decided {a complete search in the left half-plane decides with no RHP pole} -body {
     ldohand::pz_verdict {{-100 0} {-1e5 2e5} {-1e5 -2e5}} 0 3

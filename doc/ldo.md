@@ -196,24 +196,24 @@ as it is, falls through 1. The figures below come from the committed report.
 | --- | --- | --- | --- | --- |
 | A_DC, equation (4) | 1.48e5 | 1.36e5 | 2.48e5 | 2.34e5 |
 | P1, equation (5) | 18 Hz | | 14.4 Hz | |
-| P1 with n1 as it is | 11.0 Hz | 11.1 Hz | 9.52 Hz | 9.69 Hz |
+| P1 with n1 as it is | 11.0 Hz | 11.1 Hz | 9.50 Hz | 9.69 Hz |
 | UGF, equation (10) | 2.66 MHz | | 3.56 MHz | |
-| UGF of equation (3) with n1 as it is and the output pole | 530 kHz | 215 kHz | 1.73 MHz | 1.32 MHz |
+| UGF of equation (3) with n1 as it is and the output pole | 525 kHz | 215 kHz | 1.56 MHz | 1.32 MHz |
 
 Equation (5) multiplies Ck by the EAF loop's gain, gmII Ro2 gmk1 Rok, which is right only when that
 gain is large. Here it is 3.8 at zero load (20.6 from n1 to n2 and 0.19 from n2 to nk), so n1 sees
 Ck times 4.8, plus Ct1 (16.2 pF), which the equation leaves out. With that, n1 carries 71 pF over
 203 Mohm and P1 agrees with the bench within 2 % at both loads. The rule of the plan is 40 %.
 
-The crossover agrees at 5 mA (31 % high) but not at zero load, which is a listed miss. At zero load
+The crossover agrees at 5 mA (18 % high) but not at zero load, which is a listed miss. At zero load
 the output pole (230 kHz) sits at the crossover, so every pole and zero near 200 kHz counts.
 Equation (8), with gmk2 read as 1/Rok, puts Z1 at 69 kHz, where it lifts the hand gain near 200 kHz
 about threefold. In our circuit nk is driven through Rok, and the zero of Ck and Rk lies near
-1/(2 pi Ck Rk), 670 kHz. With Z1 there the same model crosses at 252 kHz at zero load, within 17 %
-of the bench, but at 362 kHz against 1.32 MHz at 5 mA. No single reading of Z1 fits both loads,
-because equation (3) leaves out the pole that goes with Z2 (the point near 110 kHz where Rt1 takes
-over from Ct1) and the change of the EAF gain with load. The report prints both crossovers.
-Equation (10) gives 2.7 and 3.6 MHz, because it also leaves out the output pole.
+1/(2 pi Ck Rk), 670 kHz. With Z1 there the same model crosses at 251 kHz at zero load, within 17 %
+of the bench, but at 360 kHz against 1.32 MHz at 5 mA. No single reading of Z1 fits both loads,
+because equations (6) to (8) are written for a second EAF gain stage, which this branch does not
+have. The report prints both crossovers. Equation (10) is A_DC times equation (5), so it shares
+that equation's reading of n1 and leaves out every pole above P1. It gives 2.7 and 3.6 MHz.
 
 The hand analysis also judges, at every corner, the region of MK1, MK2 and MF and the spread of
 gm(MK1) between zero load and 5 mA. Every one of the three devices stays in saturation or weak
@@ -511,6 +511,6 @@ from xschem, whose IBIAS source is a slightly different network for the search, 
 - The stretch row `psrr_1m` is missed, at -1.15 dB at ss_hot and 5 mA.
 - The `pass_halved` fault is not caught on the schematic (216.7 mV against the 250 mV row).
 - The pole search of the loop opened at VSENSE does not decide on the schematic at any of the 45
-  points, and the hand crossover at zero load is 2.5 times the bench's. Both are listed misses of
+  points, and the hand crossover at zero load is 2.4 times the bench's. Both are listed misses of
   the hand analysis.
 - The macromodel study below still has ideal capacitors and no mismatch. The schematic has both.

@@ -6,7 +6,7 @@ Equations (4) to (10) of "Enhanced active feedback technique with dynamic compen
 
 ## Symbols at tt
 
-gmk1 is the EAF branch's transconductance from n2 into nk, 1/(Rs + 1/gm(MK1)), and gmk2 the conductance that loads nk (1/Rok), because in this circuit MK1 is a common-gate stage into Rok rather than two gain stages. Co1, Cok and Cop are the self-capacitances of n1, nk and VOUT from the devices on them (VOUT with the 100 pF load), Ck, Ct1 and Cm are the MIM arrays, and Rt1 is 1/gds of Mt1.
+gmk1 is the EAF branch's transconductance from n2 into nk, 1/(Rs + 1/gm(MK1)), and gmk2 the conductance that loads nk (1/Rok), because in this circuit MK1 is a common-gate stage into Rok rather than two gain stages. Co1_devices, Cok and Cop are the self-capacitances of n1, nk and VOUT from the devices on them (VOUT with the 100 pF load). Co1 is Co1_devices, but at least 250 fF, the floor that the plan keeps on n1 for the layout. Ck, Ct1 and Cm are the MIM arrays, and Rt1 is 1/gds of Mt1.
 
 | symbol | zero load | 5 mA |
 | --- | --- | --- |
@@ -26,7 +26,8 @@ gmk1 is the EAF branch's transconductance from n2 into nk, 1/(Rs + 1/gm(MK1)), a
 | Cm | 1.62 pF | 1.62 pF |
 | Ct1 | 16.2 pF | 16.2 pF |
 | Rt1 | 114 kohm | 114 kohm |
-| Co1 | 46.3 fF | 47.4 fF |
+| Co1_devices | 46.3 fF | 47.4 fF |
+| Co1 | 250 fF | 250 fF |
 | Cok | 1.37 fF | 1.35 fF |
 | Cop | 100 pF | 100 pF |
 | Cgg | 345 fF | 604 fF |
@@ -38,17 +39,17 @@ gmk1 is the EAF branch's transconductance from n2 into nk, 1/(Rs + 1/gm(MK1)), a
 | --- | --- | --- | --- | --- |
 | A_DC, equation (4) | 1.477e+05 | 1.359e+05 (loop bench) | 2.478e+05 | 2.341e+05 (loop bench) |
 | P1, equation (5) | 18 Hz |  | 14.4 Hz |  |
-| P1 with n1 as it is | 11 Hz | 11.1 Hz (loop bench); no search decides without a right-half-plane pole (pole search) | 9.52 Hz | 9.69 Hz (loop bench); no search decides without a right-half-plane pole (pole search) |
+| P1 with n1 as it is | 11 Hz | 11.1 Hz (loop bench); no search decides without a right-half-plane pole (pole search) | 9.5 Hz | 9.69 Hz (loop bench); no search decides without a right-half-plane pole (pole search) |
 | P2, equation (6) | 43.8 kHz |  | 40 kHz |  |
-| P3, equation (7) | 16.7 MHz |  | 16.3 MHz |  |
+| P3, equation (7) | 3.17 MHz |  | 3.17 MHz |  |
 | Z1, equation (8) | 69 kHz (right half-plane) |  | 67.7 kHz (right half-plane) |  |
 | Z2, equation (9) | 85.9 kHz |  | 85.9 kHz |  |
 | pole where Rt1 takes over from Ct1 | 111 kHz |  | 107 kHz |  |
 | output pole | 230 kHz |  | 46.7 MHz |  |
 | zero of Ck and Rk, 1/(Ck Rk) | 670 kHz |  | 670 kHz |  |
 | UGF, equation (10) | 2.66 MHz |  | 3.56 MHz |  |
-| UGF of equation (3) with n1 as it is and the output pole | 530 kHz | 215 kHz (loop bench) | 1.73 MHz | 1.32 MHz (loop bench) |
-| the same UGF with Z1 at 1/(Ck Rk) | 252 kHz |  | 362 kHz |  |
+| UGF of equation (3) with n1 as it is and the output pole | 525 kHz | 215 kHz (loop bench) | 1.56 MHz | 1.32 MHz (loop bench) |
+| the same UGF with Z1 at 1/(Ck Rk) | 251 kHz |  | 360 kHz |  |
 
 ## The EAF branch and MF at every corner
 
@@ -154,4 +155,4 @@ ngspice's `pz` runs on `build/ldo/tb/pz.spice` at every corner and load, with th
 - `pz/fs_hot/100u` (listed miss): no pole search decides at fs_hot, 100 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
 - `pz/fs_hot/1m` (listed miss): no pole search decides at fs_hot, 1 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
 - `pz/fs_hot/5m` (listed miss): no pole search decides at fs_hot, 5 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `agreement/ugf/0` (listed miss): the crossover at tt, zero load is 530 kHz by hand and 215 kHz on the loop bench. Equation (3) with Z1 from equation (8), where gmk2 is taken as the conductance at nk, crosses at 530 kHz against 215 kHz on the loop bench; with Z1 at 1/(Ck Rk) instead it crosses at 252 kHz at zero load but at 362 kHz against 1.32 MHz at 5 mA, so no single reading of Z1 fits this circuit at both loads, as doc/ldo.md explains
+- `agreement/ugf/0` (listed miss): the crossover at tt, zero load is 525 kHz by hand and 215 kHz on the loop bench. Equation (3) with Z1 from equation (8), where gmk2 is taken as the conductance at nk, crosses at 525 kHz against 215 kHz on the loop bench; with Z1 at 1/(Ck Rk) instead it crosses at 251 kHz at zero load but at 360 kHz against 1.32 MHz at 5 mA, so no single reading of Z1 fits this circuit at both loads, as doc/ldo.md explains
