@@ -43,39 +43,39 @@ C {lab_pin.sym} 1080 -390 0 0 {name=p13 sig_type=std_logic lab=vout}
 C {gnd.sym} 1080 -290 0 0 {name=l5 lab=0}
 C {lab_pin.sym} 1200 -390 0 0 {name=p14 sig_type=std_logic lab=vout}
 C {gnd.sym} 1200 -290 0 0 {name=l6 lab=0}
-C {vcvs.sym} 900 -440 0 0 {name=Ebuffer value=1}
-C {lab_pin.sym} 900 -470 0 0 {name=p101 sig_type=std_logic lab=buffered}
-C {gnd.sym} 900 -410 0 0 {name=l102 lab=0}
-C {lab_pin.sym} 860 -460 0 0 {name=p103 sig_type=std_logic lab=vout}
-C {gnd.sym} 860 -420 0 0 {name=l104 lab=0}
-C {res.sym} 1040 -440 0 0 {name=Rslow value=1k footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 1040 -470 0 0 {name=p105 sig_type=std_logic lab=buffered}
-C {lab_pin.sym} 1040 -410 0 0 {name=p106 sig_type=std_logic lab=slow}
-C {capa.sym} 1160 -440 0 0 {name=Cslow value=\{tie\} m=1}
-C {lab_pin.sym} 1160 -470 0 0 {name=p107 sig_type=std_logic lab=slow}
-C {gnd.sym} 1160 -410 0 0 {name=l108 lab=0}
-C {vcvs.sym} 1320 -440 0 0 {name=Etie value=1}
-C {lab_pin.sym} 1320 -470 0 0 {name=p109 sig_type=std_logic lab=tie}
-C {gnd.sym} 1320 -410 0 0 {name=l110 lab=0}
-C {lab_pin.sym} 1280 -460 0 0 {name=p111 sig_type=std_logic lab=slow}
-C {gnd.sym} 1280 -420 0 0 {name=l112 lab=0}
-C {vsource.sym} 1440 -440 0 0 {name=Vtie value=0 savecurrent=false}
-C {lab_pin.sym} 1440 -470 0 0 {name=p113 sig_type=std_logic lab=tie}
-C {lab_pin.sym} 1440 -410 0 0 {name=p114 sig_type=std_logic lab=tie_meas}
-C {res.sym} 1560 -440 0 0 {name=Rtie value=1k footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 1560 -470 0 0 {name=p115 sig_type=std_logic lab=tie_meas}
-C {lab_pin.sym} 1560 -410 0 0 {name=p116 sig_type=std_logic lab=vsense}
-C {cccs.sym} 900 -200 0 0 {name=Fdivider vnam=Vtie value=1}
-C {lab_pin.sym} 900 -230 0 0 {name=p117 sig_type=std_logic lab=vout}
-C {gnd.sym} 900 -170 0 0 {name=l118 lab=0}
-C {vsource.sym} 1040 -200 0 0 {name=Vheld value=\{held\} savecurrent=false}
-C {lab_pin.sym} 1040 -230 0 0 {name=p119 sig_type=std_logic lab=held}
-C {gnd.sym} 1040 -170 0 0 {name=l120 lab=0}
-C {res.sym} 1160 -200 0 0 {name=Rdivider value=\{divider\} footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 1160 -230 0 0 {name=p121 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 1160 -170 0 0 {name=p122 sig_type=std_logic lab=held}
-T {DC tie: VSENSE follows VOUT through a low-pass filter of 1 kohm and \{tie\}} 860 -560 0 0 0.3 0.3 {}
-T {The divider current stays on VOUT, and its resistance loads VOUT in the analysis} 860 -300 0 0 0.3 0.3 {}
+C {vcvs.sym} 1440 -440 0 0 {name=Ebuffer value=1}
+C {lab_pin.sym} 1440 -470 0 0 {name=p101 sig_type=std_logic lab=buffered}
+C {gnd.sym} 1440 -410 0 0 {name=l102 lab=0}
+C {lab_pin.sym} 1400 -460 0 0 {name=p103 sig_type=std_logic lab=vout}
+C {gnd.sym} 1400 -420 0 0 {name=l104 lab=0}
+C {res.sym} 1580 -440 0 0 {name=Rslow value=1k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 1580 -470 0 0 {name=p105 sig_type=std_logic lab=buffered}
+C {lab_pin.sym} 1580 -410 0 0 {name=p106 sig_type=std_logic lab=slow}
+C {capa.sym} 1700 -440 0 0 {name=Cslow value=\{tie\} m=1}
+C {lab_pin.sym} 1700 -470 0 0 {name=p107 sig_type=std_logic lab=slow}
+C {gnd.sym} 1700 -410 0 0 {name=l108 lab=0}
+C {vcvs.sym} 1860 -440 0 0 {name=Etie value=1}
+C {lab_pin.sym} 1860 -470 0 0 {name=p109 sig_type=std_logic lab=tie}
+C {gnd.sym} 1860 -410 0 0 {name=l110 lab=0}
+C {lab_pin.sym} 1820 -460 0 0 {name=p111 sig_type=std_logic lab=slow}
+C {gnd.sym} 1820 -420 0 0 {name=l112 lab=0}
+C {vsource.sym} 1980 -440 0 0 {name=Vtie value=0 savecurrent=false}
+C {lab_pin.sym} 1980 -470 0 0 {name=p113 sig_type=std_logic lab=tie}
+C {lab_pin.sym} 1980 -410 0 0 {name=p114 sig_type=std_logic lab=tie_meas}
+C {res.sym} 2100 -440 0 0 {name=Rtie value=1k footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 2100 -470 0 0 {name=p115 sig_type=std_logic lab=tie_meas}
+C {lab_pin.sym} 2100 -410 0 0 {name=p116 sig_type=std_logic lab=vsense}
+C {cccs.sym} 1440 -200 0 0 {name=Fdivider vnam=Vtie value=1}
+C {lab_pin.sym} 1440 -230 0 0 {name=p117 sig_type=std_logic lab=vout}
+C {gnd.sym} 1440 -170 0 0 {name=l118 lab=0}
+C {vsource.sym} 1580 -200 0 0 {name=Vheld value=\{held\} savecurrent=false}
+C {lab_pin.sym} 1580 -230 0 0 {name=p119 sig_type=std_logic lab=held}
+C {gnd.sym} 1580 -170 0 0 {name=l120 lab=0}
+C {res.sym} 1700 -200 0 0 {name=Rdivider value=\{divider\} footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 1700 -230 0 0 {name=p121 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 1700 -170 0 0 {name=p122 sig_type=std_logic lab=held}
+T {DC tie: VSENSE follows VOUT through a low-pass filter of 1 kohm and \{tie\}} 1400 -560 0 0 0.3 0.3 {}
+T {The divider current stays on VOUT, and its resistance loads VOUT in the analysis} 1400 -300 0 0 0.3 0.3 {}
 C {code_shown.sym} 760 -680 0 0 {name=conditions only_toplevel=true value=".param held=1.2 divider=1e12"}
 C {code_shown.sym} 40 -180 0 0 {name=measure only_toplevel=true value=".control
 * The loop is opened for the analysis alone: VSENSE is held at AC ground, and VOUT keeps the
