@@ -59,8 +59,8 @@ specification was not eased for any of the findings.
        The study chose (d). The ``pm`` and ``psrr_10k`` rows judge the transistor-level LDO, which
        waits on ``unbuilt:ldo:layout``. ``make ldo-hand`` (report ``doc/ldo_hand_analysis.md``)
        compares the hand figures with the loop bench at tt. P1 agrees within 2 % once n1 carries
-       Ck times one plus the EAF gain and Ct1, and the crossover within 18 % at 5 mA. At zero load
-       the hand crossover is 525 kHz against 215 kHz, a listed miss in
+       Ck times one plus the EAF gain and Ct1, and the crossover within 16 % at 5 mA. At zero load
+       the hand crossover is 404 kHz against 212 kHz, a listed miss in
        ``tests/cases/ldo_hand_misses.txt`` that ``doc/ldo.md`` explains.
      - partly
    * - R2
@@ -505,9 +505,9 @@ study now chooses. Each of them is judged again at transistor level once the LDO
        with it. Ck stays a MIM over bare field with nothing routed under it.
      - The loop study's strategy (d) carries 250 fF on n1, and its worst ``pm`` over the nine
        corners and five loads is 51.6 degrees (ff_cold, 100 uA, ``make loopstudy``). The ``pm`` row on the extracted LDO
-       waits on ``unbuilt:ldo:schematic`` and ``unbuilt:ldo:layout``, where the placement of Ck
-       is drawn too, and the hand analysis with n1 at 250 fF or more waits on
-       ``unbuilt:ldo:hand_analysis``.
+       waits on ``unbuilt:ldo:layout``, where the placement of Ck is drawn too. The hand analysis
+       (``make ldo-hand``) keeps n1 at 250 fF or more besides Ck and Ct1, where the schematic's
+       devices alone bring 46 fF.
      - partly
    * - U2
      - MK1 and MF were driven through 1 pF and 1 Gohm. n2 moves from 0.44 to 0.63 V between 0 and
@@ -522,8 +522,10 @@ study now chooses. Each of them is judged again at transistor level once the LDO
        load, so the EAF gain is the resistor ratio Rok/Rs and gmk1 moves little with load. MF is
        a copy of M9 driven from n1, a DC-coupled node. The study prints gmk1 of (d) at 0 and 5 mA
        at every corner and marks a spread above 2. The branch's gmk1 moves by 1.6 % at most, and
-       the gm of the MK1 device by a factor of 1.58 at most (``make loopstudy``). The hand-analysis gmk1 check on the
-       transistor-level loop waits on ``unbuilt:ldo:hand_analysis``.
+       the gm of the MK1 device by a factor of 1.58 at most (``make loopstudy``). On the
+       schematic ``make ldo-hand`` fails when gm(MK1) at 0 and 5 mA differ by more than 2 at any
+       corner. It failed at the four cold corners (up to 106 at ss_cold) until MK2 went to 15
+       units with Rok at 110 kohm (attempt 19 in ``doc/ldo.md``), and now gives 1.70 at most.
      - partly
    * - U3
      - The gain stage of the transient path drives the gates of its output pair. A pull-up PMOS at

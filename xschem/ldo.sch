@@ -419,13 +419,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -480 0 0 {name=Ct1
 model=cap_mim_m3_1
 W=20
 L=20
-MF=20
+MF=33
 spiceprefix=X}
 C {lab_pin.sym} 60 -530 0 0 {name=l61 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 60 -430 0 0 {name=l62 sig_type=std_logic lab=nt1}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -480 0 0 {name=Mt1
 L=3
-W=0.42
+W=0.46
 nf=1
 mult=1
 model=nfet_01v8
@@ -488,8 +488,8 @@ C {lab_pin.sym} 80 110 0 0 {name=l84 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 100 160 0 1 {name=l85 sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 160 0 0 {name=Cm
 model=cap_mim_m3_1
-W=20
-L=20
+W=17.75
+L=17.75
 MF=2
 spiceprefix=X}
 C {lab_pin.sym} 300 110 0 0 {name=l86 sig_type=std_logic lab=n2}
@@ -509,7 +509,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 60 480 0 0 {name=MK2
 L=8
 W=2
 nf=1
-mult=8
+mult=15
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 80 530 0 0 {name=l92 sig_type=std_logic lab=x}
@@ -569,7 +569,7 @@ C {lab_pin.sym} 1220 480 0 0 {name=l112 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1280 530 0 0 {name=l113 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1300 480 0 1 {name=l114 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 60 680 0 0 {name=Rok
-L=200
+L=110
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -577,7 +577,7 @@ C {lab_pin.sym} 60 630 0 0 {name=l115 sig_type=std_logic lab=nk}
 C {lab_pin.sym} 60 730 0 0 {name=l116 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 680 0 0 {name=l117 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 300 680 0 0 {name=Rk
-L=20
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

@@ -38,12 +38,12 @@ PMOS and NMOS current sources are units of W 1 um, L 4 um that carry 0.25 uA eac
 | tail | MT | three units, 0.75 uA |
 | folding sinks, cascodes | M7, M8 and M5, M6 (gate vcn) | three units each, 0.75 uA; W 2 um, L 0.5 um |
 | PMOS load | M3, M4 | W 2 um, L 4 um |
-| Ct1 with Mt1 | Ct1 (MIM), Mt1 (`nfet_01v8`, gate on vcn) | 20 units of 20 um by 20 um, 16.6 pF; W 0.42 um, L 3 um |
+| Ct1 with Mt1 | Ct1 (MIM), Mt1 (`nfet_01v8`, gate on vcn) | 33 units of 20 um by 20 um, 26.8 pF; W 0.46 um, L 3 um |
 | second stage | M9, cascode M10 (gate vcn), R2, M11 | W 4 um, L 1 um; W 10 um, L 0.5 um; 597 um of `res_high_po` (595 kohm); eight units, 2 uA |
 | cascode bias | M12, fed by MB3 | W 0.42 um, L 8 um at 0.5 uA |
 | pass device | MPO | `pfet_01v8`, 80 fingers of W 7 um, L 0.18 um (the sweep's `mpo_ldo`) |
-| fast path and feedforward | Cm, MF | 2 MIM units, 1.66 pF; W 4.8 um, L 1 um |
-| EAF branch | MK2, MK1, MKB, Rs, Rok, Rk, Ck | eight units of W 2 um, L 8 um; `pfet_01v8_lvt` W 4 um, L 1 um; diode W 0.42 um, L 4 um; 1000, 200 and 20 um of `res_high_po`; 14 MIM units, 11.6 pF |
+| fast path and feedforward | Cm, MF | 2 MIM units of 17.75 um by 17.75 um, 1.28 pF; W 4.8 um, L 1 um |
+| EAF branch | MK2, MK1, MKB, Rs, Rok, Rk, Ck | 15 units of W 2 um, L 8 um; `pfet_01v8_lvt` W 4 um, L 1 um; diode W 0.42 um, L 4 um; 1000, 110 and 30 um of `res_high_po`; 14 MIM units, 11.4 pF |
 | divider | Rf1, Rf2 | 7 and 5 segments of `res_high_po`, W 0.35 um, L 40 um, 480 kohm in all |
 | bias | MB0 (IBIAS diode), MB1 with cascode MB1C, MB2 (pb), MB4 with cascode MB4C (pk) | |
 | hold-off switch | MHOLD, driven by MWA, MNA, MIP and MIN | W 1 um, L 0.5 um from VIN to n2 |
@@ -86,36 +86,41 @@ devices carry femtoamperes, so the path takes no part in the small-signal loop.
 - **The first stage runs at three times (d)'s tail current** (0.75 uA, pair W 24 um). gmI is 6.6 uS
   against (d)'s 3.7 uS. At (d)'s current the supply rejection missed the row by up to 9 dB,
   because the transistor stage gives less loop gain at 10 kHz than the macromodel did.
-- **Ct1 is 16.6 pF and Mt1's gate sits on vcn.** With its gate on VIN, Mt1 went from 84 to 271 kohm
+- **Ct1 is 26.8 pF and Mt1's gate sits on vcn.** With its gate on VIN, Mt1 went from 84 to 271 kohm
   over the corners (L 15 um), and the hot corners at 10 and 100 uA wanted it lower. On vcn its
-  resistance falls relative to the cold corners when hot, and the larger Ct1 recovered the margin
+  resistance falls relative to the cold corners when hot, and a larger Ct1 recovered the margin
   at 10 uA that the Monte Carlo samples needed.
+- **MK2 carries about twice (d)'s current, and Rok is 110 kohm (U2).** At (d)'s 1.6 uA, Rs took
+  almost all of MK2's current at the cold corners and 5 mA, and MK1 starved. MK2 at 15 units keeps
+  MK1 alive at every corner, and the lower Rok, with Ct1 at 33 units, Rk at 30 um and the smaller
+  Cm units, gives back the supply rejection and phase margin that the stronger EAF branch took
+  (attempt 19).
 - **The transient path has current limits (MTNL, MTPL).** Without them the first version drove n2
   rail to rail and VOUT oscillated between 0.87 and 1.75 V after a load step.
 
 ### Results on the schematic
 
 From `make ldo` on this schematic (SIGNOFF OPEN, every binding row pending for want of a layout or
-a bench). It took 89 s on 8 cores and 10.0 CPU-minutes (user and system), the two faults included.
+a bench). It took 84 s on 8 cores and 10.2 CPU-minutes (user and system), the two faults included.
 
 | row | worst on the schematic | limit | margin | where |
 | --- | --- | --- | --- | --- |
-| iq | 21.96 uA | 30 uA at most | 8.0 uA | sf_hot, zero load |
+| iq | 23.83 uA | 30 uA at most | 6.2 uA | sf_hot, zero load |
 | vout | 1.1993 V | 1.164 to 1.236 V | 35 mV | sf_cold, 5 mA |
 | vout_mc | 1.1760 V | 1.164 to 1.236 V | 12 mV | tt, 5 mA, sample 29 |
-| pm | 48.2 deg | 45 deg at least | 3.2 deg | sf_hot, 10 uA |
-| pm_mc | 47.5 deg | 45 deg at least | 2.5 deg | tt, 10 uA, sample 23 |
-| gm | 16.8 dB | 10 dB at least | 6.8 dB | sf_hot, 100 uA |
-| psrr_10k | -41.6 dB | -40 dB at most | 1.6 dB | sf_cold, zero load |
-| psrr_10k_mc | -43.7 dB | -40 dB at most | 3.7 dB | tt, zero load, sample 15 |
+| pm | 46.9 deg | 45 deg at least | 1.9 deg | sf_hot, zero load |
+| pm_mc | 46.9 deg | 45 deg at least | 1.9 deg | tt, 10 uA, sample 23 |
+| gm | 17.4 dB | 10 dB at least | 7.4 dB | sf_hot, 100 uA |
+| psrr_10k | -41.1 dB | -40 dB at most | 1.1 dB | sf_cold, 5 mA |
+| psrr_10k_mc | -44.8 dB | -40 dB at most | 4.8 dB | tt, zero load, sample 15 |
 | dropout | 159.8 mV | 250 mV at most | 90 mV | sf_cold |
-| load_reg | 0.0156 mV/mA | 1 mV/mA at most | 0.98 mV/mA | fs_hot |
+| load_reg | 0.0154 mV/mA | 1 mV/mA at most | 0.98 mV/mA | fs_hot |
 | line_reg (stretch) | 2.25 mV/V | 5 mV/V at most | 2.75 mV/V | sf_cold |
-| psrr_1m (stretch) | -1.15 dB | -20 dB at most | missed by 19 dB | ss_hot, 5 mA |
+| psrr_1m (stretch) | -0.40 dB | -20 dB at most | missed by 20 dB | sf_cold, 5 mA |
 
 The planted `ck_fifth` fault (Ck's units cut to 8.9 um by 8.9 um, a fifth of their value) is caught
-by the `pm` row, at 25.7 degrees (sf_hot, zero load). The planted `pass_halved` fault (MPO with 40
-of its 80 fingers) is not caught on the schematic. Its worst dropout is 216.7 mV against 159.8 mV
+by the `pm` row, at 24.9 degrees (sf_hot, zero load). The planted `pass_halved` fault (MPO with 40
+of its 80 fingers) is not caught on the schematic. Its worst dropout is 217.2 mV against 159.8 mV
 for the whole device, both at sf_cold, so the halved device still meets the 250 mV row. We do not
 make the pass device smaller to catch the fault. The layout's wiring from VIN through the pass array to VOUT adds to both figures, and
 the fault stays an open row (`ldo:faults:pass_halved`) until it is judged on the extracted LDO.
@@ -135,8 +140,9 @@ print no figure.
 
 The rows without a bench yet are `undershoot`, `overshoot`, `startup_settle` and `startup_peak`. The macromodel's typed load-step deck
 (`benches/ldo/load_step.sp`), run on this schematic at the nine corners in a tuning run, gives
-236 to 360 mV of undershoot and 149 to 242 mV of overshoot against the 150 mV rows. The transient
-path therefore still needs design work, with its bench, before those rows can be met.
+236 to 399 mV of undershoot and 143 to 230 mV of overshoot against the 150 mV rows (worst at
+fs_hot). The transient path therefore still needs design work, with its bench, before those rows
+can be met.
 
 ### Operating point
 
@@ -144,16 +150,14 @@ path therefore still needs design work, with its bench, before those rows can be
 load and 5 mA beside (d)'s targets, and at all nine corners the ranges of n1, n2 and nk, the share
 of the VIN ripple on n2 at 10 kHz, the folding current at 5 mA and gm(MK1) at both loads. In short:
 
-- n1 stays between 0.57 and 0.72 V, n2 between 0.37 and 1.73 V, nk between 0.00 and 0.39 V.
+- n1 stays between 0.57 and 0.73 V, n2 between 0.37 and 1.73 V, nk between 0.05 and 0.38 V.
 - n2 carries between 1.044 and 1.084 of a VIN ripple at 10 kHz, above the 0.9 that U4 asks for.
-- The folding branches keep 266 to 546 nA at 5 mA.
+- The folding branches keep 265 to 546 nA at 5 mA.
 - Every device on the report's saturation list stays saturated at every corner and load. M11 has
-  the least headroom, 3 mV at fs_hot with zero load, and M9 42 mV at sf_cold and 5 mA.
-- gm(MK1) moves by 1.78 between zero load and 5 mA at tt, but by 3.0 at ff_cold, 14 at fs_cold,
-  47 at sf_cold and 106 at ss_cold. This is a listed miss of U2. At the cold corners and 5 mA, n2
-  sits near 0.4 V, Rs takes almost all of MK2's current from x, and MK1 is starved (1.25 nA at
-  ss_cold). The loop rows still hold there, because at 5 mA the phase margin is wide, but the EAF
-  branch is in effect switched off.
+  the least headroom, 4 mV at fs_hot with zero load, and M9 39 mV at sf_cold and 5 mA.
+- gm(MK1) moves by 1.24 between zero load and 5 mA at tt and by 1.70 at most (ss_cold), within
+  the factor of 2 of U2. Before attempt 19 it moved by up to 106 (ss_cold), because at the cold
+  corners and 5 mA n2 sits near 0.4 V and Rs took almost all of MK2's current from x.
 
 ### Attempts
 
@@ -171,15 +175,17 @@ command, and the figures are worst over the corners and loads.
 | 6 | tail and sinks 0.75 uA | 35.4 | -40.2 |
 | 7 | Ct1 10.8 pF, Mt1 L 3 um on vcn, pair W 24 um | 44.95 | -39.97 |
 | 8 | MK2 at L 8 um, Ct1 11.6 pF | 45.5 | -42.0 |
-| 9 | Ct1 16.6 pF, current limits in the transient path (this schematic) | 48.2 | -41.6 |
+| 9 | Ct1 16.6 pF, current limits in the transient path | 48.2 | -41.6 |
 | 10 | MK2 at 12 units, for U2 | 47.2 | -39.8 |
 | 11 | MK2 at 16 units, for U2 | 45.3 | -39.1 |
 | 12 | MK2 at 12 units with Rs 1.5 Mohm and Rok 300 kohm, for U2 | 39.9 | -39.1 |
+| 19 | MK2 at 15 units, Rok 110 kohm, Rk 30 um, Ct1 at 33 units, Mt1 W 0.46 um, Cm units of 17.75 um (this schematic) | 46.9 | -41.1 |
 
 Attempt 7's figures are those of the xschem netlist, whose junction areas cost about half a degree
 against the scratch netlist. Attempts 10 to 12 feed MK1 enough at the cold corners (nk at least
-41 mV at 5 mA) but each misses `psrr_10k` or `pm`, so the schematic keeps attempt 9 and lists the
-U2 miss.
+41 mV at 5 mA) but each misses `psrr_10k` or `pm`. Attempts 13 to 18 are the second attempts
+below. Attempt 19 meets U2 and every judged row, with less margin than attempt 9 (1.9 degrees of
+`pm` against 3.2, and 1.1 dB of `psrr_10k` against 1.6), and the schematic now carries it.
 
 ### Hand analysis
 
@@ -194,44 +200,45 @@ as it is, falls through 1. The figures below come from the committed report.
 
 | figure at tt | hand, zero load | loop bench, zero load | hand, 5 mA | loop bench, 5 mA |
 | --- | --- | --- | --- | --- |
-| A_DC, equation (4) | 1.48e5 | 1.36e5 | 2.48e5 | 2.34e5 |
-| P1, equation (5) | 18 Hz | | 14.4 Hz | |
-| P1 with n1 as it is | 11.0 Hz | 11.1 Hz | 9.50 Hz | 9.69 Hz |
-| UGF, equation (10) | 2.66 MHz | | 3.56 MHz | |
-| UGF of equation (3) with n1 as it is and the output pole | 525 kHz | 215 kHz | 1.56 MHz | 1.32 MHz |
+| A_DC, equation (4) | 1.48e5 | 1.37e5 | 2.44e5 | 2.32e5 |
+| P1, equation (5) | 31.5 Hz | | 24.5 Hz | |
+| P1 with n1 as it is | 12.4 Hz | 12.6 Hz | 11.1 Hz | 11.3 Hz |
+| UGF, equation (10) | 4.67 MHz | | 5.97 MHz | |
+| UGF of equation (3) with n1 as it is and the output pole | 404 kHz | 212 kHz | 1.12 MHz | 1.34 MHz |
 
 Equation (5) multiplies Ck by the EAF loop's gain, gmII Ro2 gmk1 Rok, which is right only when that
-gain is large. Here it is 3.8 at zero load (20.6 from n1 to n2 and 0.19 from n2 to nk), so n1 sees
-Ck times 4.8, plus Ct1 (16.2 pF), which the equation leaves out. With that, n1 carries 71 pF over
+gain is large. Here it is 2.2 at zero load (20.6 from n1 to n2 and 0.11 from n2 to nk), so n1 sees
+Ck times 3.2, plus Ct1 (26.8 pF), which the equation leaves out. With that, n1 carries 63 pF over
 203 Mohm and P1 agrees with the bench within 2 % at both loads. The rule of the plan is 40 %.
 
-The crossover agrees at 5 mA (18 % high) but not at zero load, which is a listed miss. At zero load
-the output pole (230 kHz) sits at the crossover, so every pole and zero near 200 kHz counts.
-Equation (8), with gmk2 read as 1/Rok, puts Z1 at 69 kHz, where it lifts the hand gain near 200 kHz
-about threefold. In our circuit nk is driven through Rok, and the zero of Ck and Rk lies near
-1/(2 pi Ck Rk), 670 kHz. With Z1 there the same model crosses at 251 kHz at zero load, within 17 %
-of the bench, but at 360 kHz against 1.32 MHz at 5 mA. No single reading of Z1 fits both loads,
+The crossover agrees at 5 mA (16 % low) but not at zero load, which is a listed miss. At zero load
+the output pole (222 kHz) sits at the crossover, so every pole and zero near 200 kHz counts.
+Equation (8), with gmk2 read as 1/Rok, puts Z1 at 113 kHz, where it lifts the hand gain near
+200 kHz about twofold. In our circuit nk is driven through Rok, and the zero of Ck and Rk lies near
+1/(2 pi Ck Rk), 454 kHz. With Z1 there the same model crosses at 258 kHz at zero load, within 22 %
+of the bench, but at 405 kHz against 1.34 MHz at 5 mA. No single reading of Z1 fits both loads,
 because equations (6) to (8) are written for a second EAF gain stage, which this branch does not
 have. The report prints both crossovers. Equation (10) is A_DC times equation (5), so it shares
-that equation's reading of n1 and leaves out every pole above P1. It gives 2.7 and 3.6 MHz.
+that equation's reading of n1 and leaves out every pole above P1. It gives 4.7 and 6.0 MHz.
 
 The hand analysis also judges, at every corner, the region of MK1, MK2 and MF and the spread of
 gm(MK1) between zero load and 5 mA. Every one of the three devices stays in saturation or weak
-inversion everywhere. The gm(MK1) spread is the U2 miss again (1.78 at tt, 2.97 at ff_cold, 14.1
-at fs_cold, 46.6 at sf_cold and 106 at ss_cold), listed in `tests/cases/ldo_hand_misses.txt`.
+inversion everywhere, and the gm(MK1) spread is 1.70 at most (ss_cold). On attempt 9 the spread
+reached 106 at ss_cold, which the hand analysis failed at the four cold corners.
 
 ngspice's pole search of the loop opened at VSENSE (`xschem/tb/pz.sch`, with the study's DC tie)
 runs at the nine corners and five loads and does not decide on this netlist. The schematic is a
 network of 293 equations. At every point the last search tried either gives up, finds another
 number of poles than the 292 that most first searches find, returns one complex root many times
-(143 times at tt and zero load with the first tie), or returns 77 to 235 roots in the right
-half-plane (135 at tt and zero load with the second tie). None of those roots shows in the loop,
+(125 times at tt and zero load with the first tie), or returns 93 to 245 roots in the right
+half-plane (93 at tt and zero load with the second tie). None of those roots shows in the loop,
 supply-rejection or DC benches, so we read them as a failure of the search, not of the circuit, but
-the check cannot say so. It therefore fails at all 45 points, and the failure is a listed miss. The same deck finds the single pole of a stand-in, and
-its right-half-plane twin, in `tests/cases/ldohand.test`. The first real poles that the search
-returns before it fails are plausible: at tt and zero load it finds -69 rad/s (11 Hz, the loop
-bench's dominant pole), then -6.2e4, -4.9e5, -2.7e6 and -5.9e6 rad/s. As a second attempt we
-replaced every device of the schematic by its small-signal equivalent at the tt operating point
+the check cannot say so. It therefore fails at all 45 points, and the failure is a listed miss.
+The same deck finds the single pole of a stand-in, and its right-half-plane twin, in
+`tests/cases/ldohand.test`. On attempt 9's schematic the first real poles that the search returned
+before it failed were plausible: at tt and zero load it found -69 rad/s (11 Hz, the loop bench's
+dominant pole there), then -6.2e4, -4.9e5, -2.7e6 and -5.9e6 rad/s. As a second attempt we
+replaced every device of that schematic by its small-signal equivalent at the tt operating point
 (gm, gds, gmbs, the gate capacitances and the junctions, each resistor at its resistance and each
 MIM array at its value, held at VSENSE), a linear network of 39 poles, in a one-off script outside
 the repository. The search found the same five real poles and then returned one complex root,
@@ -242,9 +249,9 @@ candidate for that.
 
 ### Second attempts
 
-Each row that the schematic missed in the previous issue got a second attempt in tuning runs of
-scratch netlists with `tools/spicerun.tcl` at the nine corners (not a committed command). None of
-them met every row, so the schematic is unchanged.
+Each row that the schematic of attempt 9 missed got a second attempt in tuning runs of scratch
+netlists with `tools/spicerun.tcl` at the nine corners (not a committed command). None of attempts
+13 to 18 met every row. A third attempt at U2 (attempt 19) did, and the schematic now carries it.
 
 For U2 (gm(MK1) spread) the starving comes from Rs. It draws (x - n2)/Rs from x, which grows by
 about 0.4 uA from zero load to 5 mA at every corner. At the cold corners MK2 gives only 0.63 to
@@ -255,15 +262,24 @@ through a longer pass device.
 
 | attempt | change | worst pm (deg) | worst psrr_10k (dB) | worst psrr_1m (dB) | worst gm(MK1) spread |
 | --- | --- | --- | --- | --- | --- |
-| this schematic | | 48.2 | -41.6 | -1.15 | 106 (ss_cold) |
+| 9 | | 48.2 | -41.6 | -1.15 | 106 (ss_cold) |
 | 13 | MK2 at 16 units, MPO at L 0.25 um and W 9.72 um a finger | 41.3 | -41.9 | +0.06 | 1.63 |
 | 14 | 13 with Ct1 at 30 units and Mt1 at L 2 um | 43.8 | -41.2 | +0.60 | 1.63 |
 | 15 | 14 with MPO at L 0.22 um and W 8.56 um a finger | 44.9 (ff_hot, zero load) | -41.3 | +0.58 | 1.62 |
 
 Attempt 15 meets U2 and every judged row except `pm`, by 0.1 degree at ff_hot and zero load. The
 longer MPO raises its zero-load gm and the crossover there (MPO alone at L 0.25 um took 7 degrees at
-that point), while MK2 at 16 units alone cost nothing. A smaller MF, which would lower MPO's
-zero-load current, is the next thing to try.
+that point), while MK2 at 16 units alone cost nothing.
+
+The third attempt kept MPO as it is, because the pass array is a drawn primitive. A smaller or
+larger MF and a wider input pair did not help, and a fourth tail unit gained 2 dB of `psrr_10k` for
+3 to 6 degrees of `pm`. What worked was to weaken the EAF gain from n2 to nk with a lower Rok, which
+gives back the supply rejection that MK2 at 15 units took, and to buy the phase margin back with a
+larger Ct1 (about 0.06 dB of `psrr_10k` for each unit), with Rk, Mt1 and Cm evening it out between
+zero load, 10 uA and 100 uA at sf_hot. `psrr_10k` at sf_cold and 5 mA and `pm` at sf_hot pull
+against each other, and the probes found no point better than about 46.9 degrees with -41.1 dB.
+Attempt 19 costs 1.9 uA of zero-load `iq`, 13 MIM units on Ct1, and moves `psrr_1m` from -1.15 to
+-0.40 dB. Its Monte Carlo figures are those of the results table above.
 
 The stretch row `psrr_1m` looks out of reach for this architecture at 5 mA. Even with n2 following
 VIN exactly, MPO's gds (1.8 to 3 mS at 5 mA) passes the ripple against the 0.63 mS of the 100 pF at
@@ -280,7 +296,7 @@ current the path rings between pull-down and pull-up with a period of about 40 n
 
 | attempt | change | worst undershoot (mV) | worst overshoot (mV) | worst pm (deg) |
 | --- | --- | --- | --- | --- |
-| this schematic | | 360 (ss_hot) | 242 (ss_hot) | 48.2 |
+| 9 | | 360 (ss_hot) | 242 (ss_hot) | 48.2 |
 | 16 | MAR, MA, MBR, MB at W 4 um, L 1 um; MSA and MSB at 5 units; Ctra and Ctrb at 2 units; MTNL and MTPL at W 40 um | 393 (fs_hot) | 226 (fs_hot) | 46.5 |
 | 17 | 16 with MTNL and MTPL back at W 20 um | 325 (fs_hot) | 223 (fs_hot) | 46.2 |
 | 18 | 17 with the sense diodes behind `nfet_01v8` W 0.42 um, L 20 um, for a longer memory | 488 (fs_hot) | 583 (ff_hot) | 44.2 |
@@ -502,15 +518,13 @@ from xschem, whose IBIAS source is a slightly different network for the search, 
 ## Open items
 
 - There is no layout yet, so every binding row stands in `signoff/pending`. The schematic's margins
-  are narrow (1.6 dB of `psrr_10k`, 3.2 degrees of `pm`), and the layout's parasitics will take some
+  are narrow (1.1 dB of `psrr_10k`, 1.9 degrees of `pm`), and the layout's parasitics will take some
   of them.
-- gm(MK1) moves by more than a factor of 2 at the four cold corners (U2), up to 106 at ss_cold.
-  The second attempt (attempt 15) met it but missed `pm` by 0.1 degree.
-- The transient path misses the load-step rows on the schematic (236 to 360 mV of undershoot in a
+- The transient path misses the load-step rows on the schematic (236 to 399 mV of undershoot in a
   tuning run), and the load-step, start-up, line-step and noise benches are not drawn yet.
-- The stretch row `psrr_1m` is missed, at -1.15 dB at ss_hot and 5 mA.
-- The `pass_halved` fault is not caught on the schematic (216.7 mV against the 250 mV row).
+- The stretch row `psrr_1m` is missed, at -0.40 dB at sf_cold and 5 mA.
+- The `pass_halved` fault is not caught on the schematic (217.2 mV against the 250 mV row).
 - The pole search of the loop opened at VSENSE does not decide on the schematic at any of the 45
-  points, and the hand crossover at zero load is 2.4 times the bench's. Both are listed misses of
+  points, and the hand crossover at zero load is 1.9 times the bench's. Both are listed misses of
   the hand analysis.
 - The macromodel study below still has ideal capacitors and no mismatch. The schematic has both.

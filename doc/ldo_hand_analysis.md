@@ -12,44 +12,44 @@ gmk1 is the EAF branch's transconductance from n2 into nk, 1/(Rs + 1/gm(MK1)), a
 | --- | --- | --- |
 | gmI | 6.63 uS | 6.63 uS |
 | Ro1 | 203 Mohm | 204 Mohm |
-| gmII | 54.5 uS | 70.4 uS |
-| Ro2 | 378 kohm | 385 kohm |
-| gmp | 103 uS | 40.2 mS |
-| Rop | 124 kohm | 403 ohm |
-| gmf | 72.6 uS | 94.4 uS |
-| gm_mk1 | 12.8 uS | 7.18 uS |
-| gmk1 | 931 nS | 881 nS |
-| gmk2 | 5 uS | 5 uS |
-| Rok | 200 kohm | 200 kohm |
+| gmII | 55.1 uS | 71.1 uS |
+| Ro2 | 374 kohm | 375 kohm |
+| gmp | 104 uS | 40.2 mS |
+| Rop | 123 kohm | 403 ohm |
+| gmf | 73.5 uS | 95.4 uS |
+| gm_mk1 | 22.3 uS | 18 uS |
+| gmk1 | 961 nS | 951 nS |
+| gmk2 | 9.06 uS | 9.06 uS |
+| Rok | 110 kohm | 110 kohm |
 | Ck | 11.4 pF | 11.4 pF |
-| Rk | 20.9 kohm | 20.9 kohm |
-| Cm | 1.62 pF | 1.62 pF |
-| Ct1 | 16.2 pF | 16.2 pF |
-| Rt1 | 114 kohm | 114 kohm |
-| Co1_devices | 46.3 fF | 47.4 fF |
+| Rk | 30.9 kohm | 30.9 kohm |
+| Cm | 1.28 pF | 1.28 pF |
+| Ct1 | 26.8 pF | 26.8 pF |
+| Rt1 | 104 kohm | 104 kohm |
+| Co1_devices | 46.3 fF | 47.5 fF |
 | Co1 | 250 fF | 250 fF |
-| Cok | 1.37 fF | 1.35 fF |
+| Cok | 1.38 fF | 1.37 fF |
 | Cop | 100 pF | 100 pF |
-| Cgg | 345 fF | 604 fF |
+| Cgg | 346 fF | 604 fF |
 | beta | 0.4167 | 0.4167 |
 
 ## Poles, zeros and crossover at tt
 
 | figure | hand, zero load | simulated, zero load | hand, 5 mA | simulated, 5 mA |
 | --- | --- | --- | --- | --- |
-| A_DC, equation (4) | 1.477e+05 | 1.359e+05 (loop bench) | 2.478e+05 | 2.341e+05 (loop bench) |
-| P1, equation (5) | 18 Hz |  | 14.4 Hz |  |
-| P1 with n1 as it is | 11 Hz | 11.1 Hz (loop bench); no search decides without a right-half-plane pole (pole search) | 9.5 Hz | 9.69 Hz (loop bench); no search decides without a right-half-plane pole (pole search) |
-| P2, equation (6) | 43.8 kHz |  | 40 kHz |  |
-| P3, equation (7) | 3.17 MHz |  | 3.17 MHz |  |
-| Z1, equation (8) | 69 kHz (right half-plane) |  | 67.7 kHz (right half-plane) |  |
-| Z2, equation (9) | 85.9 kHz |  | 85.9 kHz |  |
-| pole where Rt1 takes over from Ct1 | 111 kHz |  | 107 kHz |  |
-| output pole | 230 kHz |  | 46.7 MHz |  |
-| zero of Ck and Rk, 1/(Ck Rk) | 670 kHz |  | 670 kHz |  |
-| UGF, equation (10) | 2.66 MHz |  | 3.56 MHz |  |
-| UGF of equation (3) with n1 as it is and the output pole | 525 kHz | 215 kHz (loop bench) | 1.56 MHz | 1.32 MHz (loop bench) |
-| the same UGF with Z1 at 1/(Ck Rk) | 251 kHz |  | 360 kHz |  |
+| A_DC, equation (4) | 1.481e+05 | 1.366e+05 (loop bench) | 2.438e+05 | 2.316e+05 (loop bench) |
+| P1, equation (5) | 31.5 Hz |  | 24.5 Hz |  |
+| P1 with n1 as it is | 12.4 Hz | 12.6 Hz (loop bench); no search decides without a right-half-plane pole (pole search) | 11.1 Hz | 11.3 Hz (loop bench); no search decides without a right-half-plane pole (pole search) |
+| P2, equation (6) | 29.5 kHz |  | 28.5 kHz |  |
+| P3, equation (7) | 5.73 MHz |  | 5.73 MHz |  |
+| Z1, equation (8) | 113 kHz (right half-plane) |  | 110 kHz (right half-plane) |  |
+| Z2, equation (9) | 56.9 kHz |  | 56.9 kHz |  |
+| pole where Rt1 takes over from Ct1 | 98.7 kHz |  | 92 kHz |  |
+| output pole | 222 kHz |  | 43.5 MHz |  |
+| zero of Ck and Rk, 1/(Ck Rk) | 454 kHz |  | 454 kHz |  |
+| UGF, equation (10) | 4.67 MHz |  | 5.97 MHz |  |
+| UGF of equation (3) with n1 as it is and the output pole | 404 kHz | 212 kHz (loop bench) | 1.12 MHz | 1.34 MHz (loop bench) |
+| the same UGF with Z1 at 1/(Ck Rk) | 258 kHz |  | 405 kHz |  |
 
 ## The EAF branch and MF at every corner
 
@@ -57,36 +57,36 @@ gm(MK1) is judged on the device's own gm, which the branch's 1/(Rs + 1/gm) would
 
 | corner | load | MK1 | MK2 | MF | n2 (V) | nk (V) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | zero load | saturation | saturation | saturation | 1.242 | 0.181 |
-| tt | 5 mA | weak inversion | saturation | saturation | 0.758 | 0.091 |
-| ss_cold | zero load | weak inversion | saturation | saturation | 0.794 | 0.046 |
-| ss_cold | 5 mA | weak inversion | saturation | saturation | 0.394 | 0.000 |
-| ss_hot | zero load | saturation | saturation | saturation | 1.246 | 0.349 |
-| ss_hot | 5 mA | saturation | saturation | saturation | 0.653 | 0.236 |
-| ff_cold | zero load | saturation | saturation | saturation | 1.257 | 0.094 |
-| ff_cold | 5 mA | weak inversion | saturation | saturation | 0.875 | 0.028 |
-| ff_hot | zero load | saturation | saturation | saturation | 1.724 | 0.392 |
-| ff_hot | 5 mA | saturation | saturation | saturation | 1.136 | 0.280 |
-| sf_cold | zero load | weak inversion | saturation | saturation | 0.764 | 0.050 |
-| sf_cold | 5 mA | weak inversion | saturation | saturation | 0.367 | 0.001 |
-| fs_cold | zero load | weak inversion | saturation | saturation | 0.914 | 0.061 |
-| fs_cold | 5 mA | weak inversion | saturation | saturation | 0.511 | 0.003 |
-| sf_hot | zero load | saturation | saturation | saturation | 1.577 | 0.371 |
-| sf_hot | 5 mA | saturation | saturation | saturation | 1.004 | 0.262 |
-| fs_hot | zero load | saturation | saturation | saturation | 1.726 | 0.381 |
-| fs_hot | 5 mA | saturation | saturation | saturation | 1.142 | 0.270 |
+| tt | zero load | saturation | saturation | saturation | 1.242 | 0.205 |
+| tt | 5 mA | saturation | saturation | saturation | 0.758 | 0.154 |
+| ss_cold | zero load | saturation | saturation | saturation | 0.793 | 0.091 |
+| ss_cold | 5 mA | weak inversion | saturation | saturation | 0.394 | 0.050 |
+| ss_hot | zero load | saturation | saturation | saturation | 1.246 | 0.355 |
+| ss_hot | 5 mA | saturation | saturation | saturation | 0.653 | 0.291 |
+| ff_cold | zero load | saturation | saturation | saturation | 1.256 | 0.131 |
+| ff_cold | 5 mA | saturation | saturation | saturation | 0.875 | 0.091 |
+| ff_hot | zero load | saturation | saturation | saturation | 1.723 | 0.384 |
+| ff_hot | 5 mA | saturation | saturation | saturation | 1.136 | 0.321 |
+| sf_cold | zero load | saturation | saturation | saturation | 0.763 | 0.100 |
+| sf_cold | 5 mA | weak inversion | saturation | saturation | 0.367 | 0.059 |
+| fs_cold | zero load | saturation | saturation | saturation | 0.913 | 0.095 |
+| fs_cold | 5 mA | saturation | saturation | saturation | 0.511 | 0.054 |
+| sf_hot | zero load | saturation | saturation | saturation | 1.576 | 0.377 |
+| sf_hot | 5 mA | saturation | saturation | saturation | 1.004 | 0.316 |
+| fs_hot | zero load | saturation | saturation | saturation | 1.726 | 0.369 |
+| fs_hot | 5 mA | saturation | saturation | saturation | 1.142 | 0.307 |
 
 | corner | gm(MK1), zero load | gm(MK1), 5 mA | ratio |
 | --- | --- | --- | --- |
-| tt | 12.8 uS | 7.18 uS | 1.78 |
-| ss_cold | 4.13 uS | 39.1 nS | 105.56 |
-| ss_hot | 16.9 uS | 12.5 uS | 1.35 |
-| ff_cold | 9.54 uS | 3.21 uS | 2.97 |
-| ff_hot | 20.7 uS | 16.2 uS | 1.28 |
-| sf_cold | 4.4 uS | 94.4 nS | 46.60 |
-| fs_cold | 5.11 uS | 362 nS | 14.10 |
-| sf_hot | 21.8 uS | 16.8 uS | 1.30 |
-| fs_hot | 20.2 uS | 15.8 uS | 1.28 |
+| tt | 22.3 uS | 18 uS | 1.24 |
+| ss_cold | 13.1 uS | 7.7 uS | 1.70 |
+| ss_hot | 26.1 uS | 22.8 uS | 1.15 |
+| ff_cold | 20.4 uS | 15.3 uS | 1.33 |
+| ff_hot | 30.5 uS | 27.1 uS | 1.12 |
+| sf_cold | 14 uS | 8.79 uS | 1.59 |
+| fs_cold | 12.6 uS | 7.8 uS | 1.62 |
+| sf_hot | 33.2 uS | 29.5 uS | 1.13 |
+| fs_hot | 29.4 uS | 26.1 uS | 1.13 |
 
 ## Pole search of the loop opened at VSENSE
 
@@ -94,65 +94,61 @@ ngspice's `pz` runs on `build/ldo/tb/pz.spice` at every corner and load, with th
 
 | corner | zero load | 10 uA | 100 uA | 1 mA | 5 mA |
 | --- | --- | --- | --- | --- | --- |
-| tt | 135 right-half-plane poles | undecided: the search gave up | 103 right-half-plane poles | undecided: 293 poles found where the network has 292 | undecided: 277 poles found where the network has 292 |
-| ss_cold | 159 right-half-plane poles | undecided: the root -3.541e+06+j-1e+08 rad/s found twice or more | undecided: 293 poles found where the network has 292 | undecided: 293 poles found where the network has 292 | 192 right-half-plane poles |
-| ss_hot | undecided: the root -2.988e+06+j-1e+08 rad/s found twice or more | undecided: 244 poles found where the network has 292 | undecided: 293 poles found where the network has 292 | undecided: 293 poles found where the network has 292 | undecided: the search gave up |
-| ff_cold | undecided: 293 poles found where the network has 292 | undecided: the root -1.368e+11+j0 rad/s found twice or more | 128 right-half-plane poles | undecided: the search gave up | 77 right-half-plane poles |
-| ff_hot | 228 right-half-plane poles | undecided: the root -4.323e+06+j-1e+08 rad/s found twice or more | undecided: 293 poles found where the network has 292 | undecided: 271 poles found where the network has 292 | undecided: 293 poles found where the network has 292 |
-| sf_cold | 161 right-half-plane poles | undecided: the root -3.532e+06+j-1e+08 rad/s found twice or more | undecided: the search gave up | undecided: the root -3.537e+06+j-1e+08 rad/s found twice or more | 86 right-half-plane poles |
-| fs_cold | 230 right-half-plane poles | undecided: the root -3.154e+06+j-1e+08 rad/s found twice or more | undecided: 274 poles found where the network has 292 | undecided: the search gave up | undecided: 293 poles found where the network has 292 |
-| sf_hot | 140 right-half-plane poles | undecided: the root -4.227e+06+j-1e+08 rad/s found twice or more | 235 right-half-plane poles | undecided: the root -5.035e+06+j-1e+08 rad/s found twice or more | undecided: 293 poles found where the network has 292 |
-| fs_hot | 114 right-half-plane poles | undecided: 293 poles found where the network has 292 | undecided: 293 poles found where the network has 292 | undecided: 293 poles found where the network has 292 | undecided: 293 poles found where the network has 292 |
+| tt | 93 right-half-plane poles | undecided: the root -3.386e+06+j-1e+08 rad/s found twice or more | undecided: the root -3.408e+06+j-1e+08 rad/s found twice or more | undecided: the search gave up | undecided: the search gave up |
+| ss_cold | undecided: the search gave up | undecided: the root -2.811e+06+j-1e+08 rad/s found twice or more | undecided: the root -2.77e+06+j-1e+08 rad/s found twice or more | undecided: the root -2.747e+06+j-1e+08 rad/s found twice or more | undecided: the root -2.746e+06+j-1e+08 rad/s found twice or more |
+| ss_hot | undecided: 293 poles found where the network has 292 | undecided: 293 poles found where the network has 292 | undecided: the root -1.477e+11+j0 rad/s found twice or more | undecided: 266 poles found where the network has 292 | 116 right-half-plane poles |
+| ff_cold | undecided: the root -3.986e+06+j-1e+08 rad/s found twice or more | undecided: 238 poles found where the network has 292 | 197 right-half-plane poles | undecided: the root -4.127e+06+j-1e+08 rad/s found twice or more | undecided: the search gave up |
+| ff_hot | 216 right-half-plane poles | undecided: 293 poles found where the network has 292 | undecided: 293 poles found where the network has 292 | undecided: 238 poles found where the network has 292 | undecided: the search gave up |
+| sf_cold | undecided: the root -2.458e+06+j-1e+08 rad/s found twice or more | undecided: the root -2.783e+06+j-1e+08 rad/s found twice or more | undecided: the root -2.756e+06+j-1e+08 rad/s found twice or more | undecided: the root -2.737e+06+j-1e+08 rad/s found twice or more | undecided: 252 poles found where the network has 292 |
+| fs_cold | 115 right-half-plane poles | undecided: 293 poles found where the network has 292 | undecided: the root -2.877e+06+j-1e+08 rad/s found twice or more | undecided: the root -2.862e+06+j-1e+08 rad/s found twice or more | undecided: 293 poles found where the network has 292 |
+| sf_hot | 245 right-half-plane poles | undecided: 293 poles found where the network has 292 | undecided: 236 poles found where the network has 292 | undecided: 282 poles found where the network has 292 | undecided: the search gave up |
+| fs_hot | undecided: the root -3.818e+06+j-1e+08 rad/s found twice or more | undecided: the root -4.2e+06+j-1e+08 rad/s found twice or more | undecided: 293 poles found where the network has 292 | undecided: the root -4.279e+06+j-1e+08 rad/s found twice or more | undecided: the root -4.25e+06+j-1e+08 rad/s found twice or more |
 
 ## Failures
 
-- `gmk1_ratio/ss_cold` (listed miss): gm(MK1) moves by a factor of 105.56 between zero load and 5 mA at ss_cold (4.13 uS, 39.1 nS). MK1 starves at 5 mA at the cold corners, where n2 sits near 0.4 V and Rs draws more from x than MK2 gives; the second attempt in doc/ldo.md (MK2 at 16 units with a longer pass device) met the ratio but left pm at 44.9 deg at ff_hot
-- `gmk1_ratio/ff_cold` (listed miss): gm(MK1) moves by a factor of 2.97 between zero load and 5 mA at ff_cold (9.54 uS, 3.21 uS). MK1 starves at 5 mA at the cold corners, as for ss_cold
-- `gmk1_ratio/sf_cold` (listed miss): gm(MK1) moves by a factor of 46.60 between zero load and 5 mA at sf_cold (4.4 uS, 94.4 nS). MK1 starves at 5 mA at the cold corners, as for ss_cold
-- `gmk1_ratio/fs_cold` (listed miss): gm(MK1) moves by a factor of 14.10 between zero load and 5 mA at fs_cold (5.11 uS, 362 nS). MK1 starves at 5 mA at the cold corners, as for ss_cold
-- `pz/tt/0` (listed miss): 135 right-half-plane poles at tt, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/tt/10u` (listed miss): no pole search decides at tt, 10 uA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/tt/100u` (listed miss): 103 right-half-plane poles at tt, 100 uA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/tt/1m` (listed miss): no pole search decides at tt, 1 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/tt/5m` (listed miss): no pole search decides at tt, 5 mA (277 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_cold/0` (listed miss): 159 right-half-plane poles at ss_cold, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_cold/10u` (listed miss): no pole search decides at ss_cold, 10 uA (the root -3.541e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_cold/100u` (listed miss): no pole search decides at ss_cold, 100 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_cold/1m` (listed miss): no pole search decides at ss_cold, 1 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_cold/5m` (listed miss): 192 right-half-plane poles at ss_cold, 5 mA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_hot/0` (listed miss): no pole search decides at ss_hot, zero load (the root -2.988e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_hot/10u` (listed miss): no pole search decides at ss_hot, 10 uA (244 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_hot/100u` (listed miss): no pole search decides at ss_hot, 100 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_hot/1m` (listed miss): no pole search decides at ss_hot, 1 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_hot/5m` (listed miss): no pole search decides at ss_hot, 5 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_cold/0` (listed miss): no pole search decides at ff_cold, zero load (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_cold/10u` (listed miss): no pole search decides at ff_cold, 10 uA (the root -1.368e+11+j0 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_cold/100u` (listed miss): 128 right-half-plane poles at ff_cold, 100 uA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_cold/1m` (listed miss): no pole search decides at ff_cold, 1 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_cold/5m` (listed miss): 77 right-half-plane poles at ff_cold, 5 mA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_hot/0` (listed miss): 228 right-half-plane poles at ff_hot, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_hot/10u` (listed miss): no pole search decides at ff_hot, 10 uA (the root -4.323e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/tt/0` (listed miss): 93 right-half-plane poles at tt, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/tt/10u` (listed miss): no pole search decides at tt, 10 uA (the root -3.386e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/tt/100u` (listed miss): no pole search decides at tt, 100 uA (the root -3.408e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/tt/1m` (listed miss): no pole search decides at tt, 1 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/tt/5m` (listed miss): no pole search decides at tt, 5 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_cold/0` (listed miss): no pole search decides at ss_cold, zero load (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_cold/10u` (listed miss): no pole search decides at ss_cold, 10 uA (the root -2.811e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_cold/100u` (listed miss): no pole search decides at ss_cold, 100 uA (the root -2.77e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_cold/1m` (listed miss): no pole search decides at ss_cold, 1 mA (the root -2.747e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_cold/5m` (listed miss): no pole search decides at ss_cold, 5 mA (the root -2.746e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_hot/0` (listed miss): no pole search decides at ss_hot, zero load (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_hot/10u` (listed miss): no pole search decides at ss_hot, 10 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_hot/100u` (listed miss): no pole search decides at ss_hot, 100 uA (the root -1.477e+11+j0 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_hot/1m` (listed miss): no pole search decides at ss_hot, 1 mA (266 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_hot/5m` (listed miss): 116 right-half-plane poles at ss_hot, 5 mA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_cold/0` (listed miss): no pole search decides at ff_cold, zero load (the root -3.986e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_cold/10u` (listed miss): no pole search decides at ff_cold, 10 uA (238 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_cold/100u` (listed miss): 197 right-half-plane poles at ff_cold, 100 uA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_cold/1m` (listed miss): no pole search decides at ff_cold, 1 mA (the root -4.127e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_cold/5m` (listed miss): no pole search decides at ff_cold, 5 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_hot/0` (listed miss): 216 right-half-plane poles at ff_hot, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_hot/10u` (listed miss): no pole search decides at ff_hot, 10 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
 - `pz/ff_hot/100u` (listed miss): no pole search decides at ff_hot, 100 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_hot/1m` (listed miss): no pole search decides at ff_hot, 1 mA (271 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_hot/5m` (listed miss): no pole search decides at ff_hot, 5 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_cold/0` (listed miss): 161 right-half-plane poles at sf_cold, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_cold/10u` (listed miss): no pole search decides at sf_cold, 10 uA (the root -3.532e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_cold/100u` (listed miss): no pole search decides at sf_cold, 100 uA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_cold/1m` (listed miss): no pole search decides at sf_cold, 1 mA (the root -3.537e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_cold/5m` (listed miss): 86 right-half-plane poles at sf_cold, 5 mA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_cold/0` (listed miss): 230 right-half-plane poles at fs_cold, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_cold/10u` (listed miss): no pole search decides at fs_cold, 10 uA (the root -3.154e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_cold/100u` (listed miss): no pole search decides at fs_cold, 100 uA (274 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_cold/1m` (listed miss): no pole search decides at fs_cold, 1 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_hot/1m` (listed miss): no pole search decides at ff_hot, 1 mA (238 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_hot/5m` (listed miss): no pole search decides at ff_hot, 5 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_cold/0` (listed miss): no pole search decides at sf_cold, zero load (the root -2.458e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_cold/10u` (listed miss): no pole search decides at sf_cold, 10 uA (the root -2.783e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_cold/100u` (listed miss): no pole search decides at sf_cold, 100 uA (the root -2.756e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_cold/1m` (listed miss): no pole search decides at sf_cold, 1 mA (the root -2.737e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_cold/5m` (listed miss): no pole search decides at sf_cold, 5 mA (252 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_cold/0` (listed miss): 115 right-half-plane poles at fs_cold, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_cold/10u` (listed miss): no pole search decides at fs_cold, 10 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_cold/100u` (listed miss): no pole search decides at fs_cold, 100 uA (the root -2.877e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_cold/1m` (listed miss): no pole search decides at fs_cold, 1 mA (the root -2.862e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
 - `pz/fs_cold/5m` (listed miss): no pole search decides at fs_cold, 5 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_hot/0` (listed miss): 140 right-half-plane poles at sf_hot, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_hot/10u` (listed miss): no pole search decides at sf_hot, 10 uA (the root -4.227e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_hot/100u` (listed miss): 235 right-half-plane poles at sf_hot, 100 uA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_hot/1m` (listed miss): no pole search decides at sf_hot, 1 mA (the root -5.035e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_hot/5m` (listed miss): no pole search decides at sf_hot, 5 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_hot/0` (listed miss): 114 right-half-plane poles at fs_hot, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_hot/10u` (listed miss): no pole search decides at fs_hot, 10 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_hot/0` (listed miss): 245 right-half-plane poles at sf_hot, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_hot/10u` (listed miss): no pole search decides at sf_hot, 10 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_hot/100u` (listed miss): no pole search decides at sf_hot, 100 uA (236 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_hot/1m` (listed miss): no pole search decides at sf_hot, 1 mA (282 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_hot/5m` (listed miss): no pole search decides at sf_hot, 5 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_hot/0` (listed miss): no pole search decides at fs_hot, zero load (the root -3.818e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_hot/10u` (listed miss): no pole search decides at fs_hot, 10 uA (the root -4.2e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
 - `pz/fs_hot/100u` (listed miss): no pole search decides at fs_hot, 100 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_hot/1m` (listed miss): no pole search decides at fs_hot, 1 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_hot/5m` (listed miss): no pole search decides at fs_hot, 5 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `agreement/ugf/0` (listed miss): the crossover at tt, zero load is 525 kHz by hand and 215 kHz on the loop bench. Equation (3) with Z1 from equation (8), where gmk2 is taken as the conductance at nk, crosses at 525 kHz against 215 kHz on the loop bench; with Z1 at 1/(Ck Rk) instead it crosses at 251 kHz at zero load but at 360 kHz against 1.32 MHz at 5 mA, so no single reading of Z1 fits this circuit at both loads, as doc/ldo.md explains
+- `pz/fs_hot/1m` (listed miss): no pole search decides at fs_hot, 1 mA (the root -4.279e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_hot/5m` (listed miss): no pole search decides at fs_hot, 5 mA (the root -4.25e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `agreement/ugf/0` (listed miss): the crossover at tt, zero load is 404 kHz by hand and 212 kHz on the loop bench. Equation (3) with Z1 from equation (8), where gmk2 is taken as the conductance at nk, crosses at 404 kHz against 212 kHz on the loop bench; with Z1 at 1/(Ck Rk) instead it crosses at 258 kHz at zero load but at 405 kHz against 1.34 MHz at 5 mA, so no single reading of Z1 fits this circuit at both loads, as doc/ldo.md explains

@@ -4,7 +4,7 @@ This report is written by `make ldo-op` (`tclsh tools/ldo_op.tcl`) from `build/l
 
 Every corner of `signoff/ldo.limits.toml` runs the psrr bench at 0 and 5 mA, with VOUT closed onto VSENSE and IBIAS from the bench's own source. An op gives what ngspice reports for every MOS, and one ac point at 10 kHz gives the share of the VIN ripple that reaches n2, |v(n2)|/|v(VIN)|. Targets are those of strategy (d) at IBIAS 1 uA from `doc/ldo_loop_study.md`, where its macromodel had one.
 
-The region comes from the magnitudes of vgs, vth, vds and vdsat that ngspice reports. A device whose vgs lies more than 400 mV below vth is off. Otherwise it is in triode when vds is below vdsat, in weak inversion when vgs is below vth, and in saturation when neither holds. The margin is that wide because MPO at zero load still carries 6.61 uA with its gate 361 mV short of threshold (ff_hot). Saturation and weak inversion both count as saturated. The devices that must stay saturated at every corner and load are M1, M2, MT, M3, M4, M5, M6, M7, M8, M9, M10, M11, MF, MK1, MK2. MPO is not on that list, because it may enter triode at dropout.
+The region comes from the magnitudes of vgs, vth, vds and vdsat that ngspice reports. A device whose vgs lies more than 400 mV below vth is off. Otherwise it is in triode when vds is below vdsat, in weak inversion when vgs is below vth, and in saturation when neither holds. The margin is that wide because MPO at zero load still carries 6.69 uA with its gate 360 mV short of threshold (ff_hot). Saturation and weak inversion both count as saturated. The devices that must stay saturated at every corner and load are M1, M2, MT, M3, M4, M5, M6, M7, M8, M9, M10, M11, MF, MK1, MK2. MPO is not on that list, because it may enter triode at dropout.
 
 ## Device groups
 
@@ -31,19 +31,19 @@ The overdrive is |vgs| - |vth| and the headroom |vds| - |vdsat|. Devices on the 
 | first stage | M2* | weak inversion | -117 | 590 | 358 nA |  | 6.63 uS | 3.72 uS | 142 nS |
 | first stage | MT* | saturation | 144 | 785 | 717 nA | 250 nA | 7.38 uS |  | 7.97 nS |
 | first stage | M3* | saturation | 115 | 990 | 366 nA |  | 4.21 uS |  | 3.01 nS |
-| first stage | M4* | saturation | 115 | 1014 | 366 nA |  | 4.21 uS |  | 2.98 nS |
+| first stage | M4* | saturation | 115 | 1013 | 366 nA |  | 4.21 uS |  | 2.98 nS |
 | first stage | M5* | weak inversion | -60 | 402 | 366 nA | 475 nA | 8.23 uS |  | 73.2 nS |
-| first stage | M6* | weak inversion | -60 | 378 | 366 nA | 475 nA | 8.24 uS |  | 75.2 nS |
+| first stage | M6* | weak inversion | -60 | 379 | 366 nA | 475 nA | 8.24 uS |  | 75.2 nS |
 | first stage | M7* | saturation | 89 | 116 | 725 nA |  | 12.2 uS |  | 124 nS |
 | first stage | M8* | saturation | 89 | 116 | 725 nA |  | 12.1 uS |  | 124 nS |
-| Ct1 with Mt1 | Mt1 | triode | 301 | -262 | 0 A |  | 0 S |  | 8.77 uS |
-| second stage | M9* | saturation | 51 | 125 | 3.08 uA | 3.18 uA | 54.5 uS | 94.6 uS | 944 nS |
-| second stage | M10* | weak inversion | -41 | 977 | 3.08 uA | 3.18 uA | 68 uS |  | 528 nS |
-| second stage | M11* | saturation | 144 | 397 | 1.9 uA | 2 uA | 19.6 uS |  | 27.3 nS |
-| pass device and MF | MPO | weak inversion | -277 | 552 | 6.65 uA |  | 103 uS | 97.9 uS | 5.62 uS |
-| pass device and MF | MF* | saturation | 55 | 1114 | 4.2 uA | 3.82 uA | 72.6 uS | 113 uS | 393 nS |
-| EAF branch | MK2* | saturation | 98 | 187 | 1.15 uA | 1.6 uA | 14.1 uS |  | 34.3 nS |
-| EAF branch | MK1* | saturation | 37 | 1213 | 904 nA | 1.35 uA | 12.8 uS | 40.2 uS | 184 nS |
+| Ct1 with Mt1 | Mt1 | triode | 298 | -260 | 0 A |  | 0 S |  | 9.58 uS |
+| second stage | M9* | saturation | 52 | 124 | 3.13 uA | 3.18 uA | 55.1 uS | 94.6 uS | 965 nS |
+| second stage | M10* | weak inversion | -40 | 976 | 3.13 uA | 3.18 uA | 69 uS |  | 536 nS |
+| second stage | M11* | saturation | 144 | 398 | 1.9 uA | 2 uA | 19.6 uS |  | 27.2 nS |
+| pass device and MF | MPO | weak inversion | -277 | 552 | 6.71 uA |  | 104 uS | 97.9 uS | 5.67 uS |
+| pass device and MF | MF* | saturation | 56 | 1114 | 4.26 uA | 3.82 uA | 73.5 uS | 113 uS | 398 nS |
+| EAF branch | MK2* | saturation | 98 | 141 | 2.15 uA | 1.6 uA | 26.4 uS |  | 118 nS |
+| EAF branch | MK1* | saturation | 94 | 1202 | 1.86 uA | 1.35 uA | 22.3 uS | 40.2 uS | 301 nS |
 | EAF branch | MKB | saturation | 462 | 506 | 479 nA |  | 2.34 uS |  | 16.4 nS |
 | EAF branch | MB4 | saturation | 89 | 77 | 479 nA |  | 8 uS |  | 143 nS |
 | EAF branch | MB4C | weak inversion | -17 | 680 | 479 nA |  | 9.77 uS |  | 87.2 nS |
@@ -57,7 +57,7 @@ The overdrive is |vgs| - |vth| and the headroom |vds| - |vdsat|. Devices on the 
 | hold-off | MNA | triode | 89 | -98 | 53.2 nA |  | 595 nS |  | 16.6 uS |
 | hold-off | MIP | triode | 915 | -797 | 1.92 pA |  | 1.84 pS |  | 52.2 uS |
 | hold-off | MIN | off | -604 | 1759 | 118 fA |  | 2.94 pS |  | 22.9 fS |
-| hold-off | MHOLD | off | -921 | 515 | 0.0251 fA |  | 0.744 fS |  | 0.00397 fS |
+| hold-off | MHOLD | off | -921 | 516 | 0.0251 fA |  | 0.744 fS |  | 0.00397 fS |
 | transient path | MAR | saturation | 148 | 956 | 251 nA |  | 2.54 uS |  | 2.66 nS |
 | transient path | MSAR | saturation | 88 | 579 | 251 nA |  | 4.18 uS |  | 14.9 nS |
 | transient path | MA | saturation | 148 | 1600 | 757 nA |  | 7.64 uS |  | 7.7 nS |
@@ -68,10 +68,10 @@ The overdrive is |vgs| - |vth| and the headroom |vds| - |vdsat|. Devices on the 
 | transient path | MSBR | saturation | 144 | 1006 | 240 nA |  | 2.46 uS |  | 2.57 nS |
 | transient path | MB | saturation | 86 | 1645 | 763 nA |  | 12.6 uS |  | 38.7 nS |
 | transient path | MSB | triode | 144 | -104 | 764 nA |  | 5.47 uS |  | 10.6 uS |
-| transient path | MTP | off | -876 | 513 | 0.446 fA |  | 13.5 fS |  | 0.153 fS |
-| transient path | MTPL | triode | 118 | -150 | 0.45 fA |  | 3.13 fS |  | 366 uS |
+| transient path | MTP | off | -876 | 514 | 0.446 fA |  | 13.5 fS |  | 0.153 fS |
+| transient path | MTPL | triode | 118 | -150 | 0.448 fA |  | 3.12 fS |  | 366 uS |
 
-VOUT is 1.200 V and x sits 314 mV below VIN. R2 carries 937 nA with 0.558 V across it, so it is 595 kohm against a target of 595 kohm.
+VOUT is 1.200 V and x sits 269 mV below VIN. R2 carries 938 nA with 0.558 V across it, so it is 595 kohm against a target of 595 kohm.
 
 ### At 5 mA
 
@@ -81,19 +81,19 @@ VOUT is 1.200 V and x sits 314 mV below VIN. R2 carries 937 nA with 0.558 V acro
 | first stage | M2* | weak inversion | -117 | 590 | 358 nA |  | 6.63 uS | 3.72 uS | 142 nS |
 | first stage | MT* | saturation | 144 | 785 | 717 nA | 250 nA | 7.38 uS |  | 7.97 nS |
 | first stage | M3* | saturation | 115 | 990 | 366 nA |  | 4.21 uS |  | 3.01 nS |
-| first stage | M4* | saturation | 115 | 993 | 366 nA |  | 4.21 uS |  | 3.01 nS |
+| first stage | M4* | saturation | 115 | 992 | 366 nA |  | 4.21 uS |  | 3.01 nS |
 | first stage | M5* | weak inversion | -60 | 402 | 366 nA | 475 nA | 8.24 uS |  | 73.2 nS |
-| first stage | M6* | weak inversion | -60 | 399 | 366 nA | 475 nA | 8.24 uS |  | 73.5 nS |
+| first stage | M6* | weak inversion | -60 | 400 | 366 nA | 475 nA | 8.24 uS |  | 73.4 nS |
 | first stage | M7* | saturation | 89 | 116 | 725 nA |  | 12.2 uS |  | 124 nS |
 | first stage | M8* | saturation | 89 | 116 | 725 nA |  | 12.2 uS |  | 124 nS |
-| Ct1 with Mt1 | Mt1 | triode | 301 | -262 | 0 A |  | 0 S |  | 8.77 uS |
-| second stage | M9* | saturation | 72 | 97 | 4.36 uA | 4.47 uA | 70.4 uS | 133 uS | 1.69 uS |
-| second stage | M10* | weak inversion | -22 | 504 | 4.36 uA | 4.47 uA | 93.7 uS |  | 900 nS |
+| Ct1 with Mt1 | Mt1 | triode | 298 | -260 | 0 A |  | 0 S |  | 9.58 uS |
+| second stage | M9* | saturation | 73 | 96 | 4.42 uA | 4.47 uA | 71.1 uS | 133 uS | 1.73 uS |
+| second stage | M10* | weak inversion | -21 | 504 | 4.42 uA | 4.47 uA | 94.9 uS |  | 912 nS |
 | second stage | M11* | saturation | 144 | 881 | 1.91 uA | 2 uA | 19.7 uS |  | 20.9 nS |
 | pass device and MF | MPO | saturation | 202 | 373 | 5.01 mA |  | 40.2 mS | 40.3 mS | 2.48 mS |
-| pass device and MF | MF* | saturation | 76 | 1102 | 5.92 uA | 5.36 uA | 94.4 uS | 159 uS | 502 nS |
-| EAF branch | MK2* | saturation | 98 | 225 | 1.15 uA | 1.6 uA | 14.1 uS |  | 23.3 nS |
-| EAF branch | MK1* | weak inversion | -10 | 1285 | 457 nA | 881 nA | 7.18 uS | 26.2 uS | 110 nS |
+| pass device and MF | MF* | saturation | 77 | 1102 | 6.01 uA | 5.36 uA | 95.4 uS | 159 uS | 508 nS |
+| EAF branch | MK2* | saturation | 98 | 161 | 2.15 uA | 1.6 uA | 26.5 uS |  | 88.8 nS |
+| EAF branch | MK1* | saturation | 70 | 1249 | 1.39 uA | 881 nA | 18 uS | 26.2 uS | 247 nS |
 | EAF branch | MKB | saturation | 462 | 506 | 479 nA |  | 2.34 uS |  | 16.4 nS |
 | EAF branch | MB4 | saturation | 89 | 77 | 479 nA |  | 8 uS |  | 143 nS |
 | EAF branch | MB4C | weak inversion | -17 | 680 | 479 nA |  | 9.77 uS |  | 87.2 nS |
@@ -119,9 +119,9 @@ VOUT is 1.200 V and x sits 314 mV below VIN. R2 carries 937 nA with 0.558 V acro
 | transient path | MB | saturation | 86 | 1645 | 763 nA |  | 12.6 uS |  | 38.7 nS |
 | transient path | MSB | triode | 144 | -104 | 764 nA |  | 5.47 uS |  | 10.6 uS |
 | transient path | MTP | off | -875 | 997 | 0.52 fA |  | 15.7 fS |  | 0.156 fS |
-| transient path | MTPL | triode | 118 | -150 | 0.528 fA |  | 3.67 fS |  | 366 uS |
+| transient path | MTPL | triode | 118 | -150 | 0.53 fA |  | 3.69 fS |  | 366 uS |
 
-VOUT is 1.200 V and x sits 352 mV below VIN. R2 carries 1.75 uA with 1.042 V across it, so it is 595 kohm against a target of 595 kohm.
+VOUT is 1.200 V and x sits 288 mV below VIN. R2 carries 1.75 uA with 1.042 V across it, so it is 595 kohm against a target of 595 kohm.
 
 ## Corners
 
@@ -129,27 +129,27 @@ Node levels are in volts. The share is |v(n2)|/|v(VIN)| at 10 kHz. The folding c
 
 | corner | n1 at 0 | n1 at 5 mA | n2 at 0 | n2 at 5 mA | nk at 0 | nk at 5 mA | share at 0 | share at 5 mA | M5 at 5 mA | M6 at 5 mA | gm(MK1) at 0 | gm(MK1) at 5 mA | ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.645 | 0.666 | 1.242 | 0.758 | 0.181 | 0.091 | 1.057 | 1.062 | 366 nA | 366 nA | 12.8 uS | 7.18 uS | 1.78 |
-| ss_cold | 0.704 | 0.717 | 0.794 | 0.394 | 0.046 | 0.000 | 1.046 | 1.058 | 267 nA | 266 nA | 4.13 uS | 39.1 nS | **105.56** |
-| ss_hot | 0.601 | 0.630 | 1.246 | 0.653 | 0.349 | 0.236 | 1.044 | 1.072 | 419 nA | 419 nA | 16.9 uS | 12.5 uS | 1.35 |
-| ff_cold | 0.679 | 0.694 | 1.257 | 0.875 | 0.094 | 0.028 | 1.081 | 1.081 | 364 nA | 364 nA | 9.54 uS | 3.21 uS | **2.97** |
-| ff_hot | 0.574 | 0.607 | 1.724 | 1.136 | 0.392 | 0.280 | 1.083 | 1.084 | 543 nA | 544 nA | 20.7 uS | 16.2 uS | 1.28 |
-| sf_cold | 0.659 | 0.672 | 0.764 | 0.367 | 0.050 | 0.001 | 1.060 | 1.073 | 267 nA | 266 nA | 4.4 uS | 94.4 nS | **46.60** |
-| fs_cold | 0.710 | 0.724 | 0.914 | 0.511 | 0.061 | 0.003 | 1.059 | 1.072 | 266 nA | 265 nA | 5.11 uS | 362 nS | **14.10** |
-| sf_hot | 0.573 | 0.602 | 1.577 | 1.004 | 0.371 | 0.262 | 1.053 | 1.059 | 545 nA | 546 nA | 21.8 uS | 16.8 uS | 1.30 |
-| fs_hot | 0.620 | 0.654 | 1.726 | 1.142 | 0.381 | 0.270 | 1.054 | 1.058 | 543 nA | 544 nA | 20.2 uS | 15.8 uS | 1.28 |
+| tt | 0.646 | 0.667 | 1.242 | 0.758 | 0.205 | 0.154 | 1.057 | 1.062 | 366 nA | 366 nA | 22.3 uS | 18 uS | 1.24 |
+| ss_cold | 0.705 | 0.719 | 0.793 | 0.394 | 0.091 | 0.050 | 1.046 | 1.058 | 267 nA | 266 nA | 13.1 uS | 7.7 uS | 1.70 |
+| ss_hot | 0.602 | 0.631 | 1.246 | 0.653 | 0.355 | 0.291 | 1.044 | 1.072 | 419 nA | 419 nA | 26.1 uS | 22.8 uS | 1.15 |
+| ff_cold | 0.680 | 0.695 | 1.256 | 0.875 | 0.131 | 0.091 | 1.081 | 1.081 | 364 nA | 364 nA | 20.4 uS | 15.3 uS | 1.33 |
+| ff_hot | 0.575 | 0.608 | 1.723 | 1.136 | 0.384 | 0.321 | 1.083 | 1.084 | 543 nA | 544 nA | 30.5 uS | 27.1 uS | 1.12 |
+| sf_cold | 0.660 | 0.674 | 0.763 | 0.367 | 0.100 | 0.059 | 1.060 | 1.073 | 267 nA | 266 nA | 14 uS | 8.79 uS | 1.59 |
+| fs_cold | 0.711 | 0.726 | 0.913 | 0.511 | 0.095 | 0.054 | 1.059 | 1.072 | 266 nA | 265 nA | 12.6 uS | 7.8 uS | 1.62 |
+| sf_hot | 0.574 | 0.603 | 1.576 | 1.004 | 0.377 | 0.316 | 1.053 | 1.059 | 545 nA | 546 nA | 33.2 uS | 29.5 uS | 1.13 |
+| fs_hot | 0.621 | 0.655 | 1.726 | 1.142 | 0.369 | 0.307 | 1.054 | 1.058 | 543 nA | 544 nA | 29.4 uS | 26.1 uS | 1.13 |
 
 | figure | lowest | highest |
 | --- | --- | --- |
-| n1 (V) | 0.573, sf_hot at zero load | 0.724, fs_cold at 5 mA |
+| n1 (V) | 0.574, sf_hot at zero load | 0.726, fs_cold at 5 mA |
 | n2 (V) | 0.367, sf_cold at 5 mA | 1.726, fs_hot at zero load |
-| nk (V) | 0.000, ss_cold at 5 mA | 0.392, ff_hot at zero load |
+| nk (V) | 0.050, ss_cold at 5 mA | 0.384, ff_hot at zero load |
 | share of the VIN ripple on n2 | 1.044, ss_hot at zero load | 1.084, ff_hot at 5 mA |
 | M5 at 5 mA | 266 nA, fs_cold | 545 nA, sf_hot |
 | M6 at 5 mA | 265 nA, fs_cold | 546 nA, sf_hot |
-| gm(MK1) ratio | 1.276, ff_hot | 105.565, ss_cold |
+| gm(MK1) ratio | 1.124, ff_hot | 1.705, ss_cold |
 
-The smallest share of the VIN ripple on n2 is 1.044, at ss_hot at zero load. The largest gm(MK1) ratio is 105.56, at ss_cold.
+The smallest share of the VIN ripple on n2 is 1.044, at ss_hot at zero load. The largest gm(MK1) ratio is 1.70, at ss_cold.
 
 ### Headroom over the corners
 
@@ -157,25 +157,22 @@ The smallest |vds| - |vdsat| of each device on the saturation list over every co
 
 | device | smallest headroom (mV) | where |
 | --- | --- | --- |
-| M1 | 154 | fs_hot at zero load |
+| M1 | 154 | fs_hot at 5 mA |
 | M2 | 156 | fs_hot at 5 mA |
 | MT | 365 | sf_cold at zero load |
 | M3 | 799 | fs_hot at zero load |
-| M4 | 769 | fs_cold at 5 mA |
+| M4 | 767 | fs_cold at 5 mA |
 | M5 | 172 | sf_cold at 5 mA |
-| M6 | 189 | sf_hot at zero load |
+| M6 | 190 | sf_hot at zero load |
 | M7 | 73 | sf_cold at 5 mA |
 | M8 | 76 | sf_cold at zero load |
-| M9 | 42 | sf_cold at 5 mA |
-| M10 | 201 | ss_cold at 5 mA |
-| M11 | 3 | fs_hot at zero load |
-| MF | 1069 | sf_hot at 5 mA |
-| MK1 | 745 | ss_hot at zero load |
-| MK2 | 181 | sf_cold at zero load |
+| M9 | 39 | sf_cold at 5 mA |
+| M10 | 202 | ss_cold at 5 mA |
+| M11 | 4 | fs_hot at zero load |
+| MF | 1068 | sf_hot at 5 mA |
+| MK1 | 749 | ss_hot at zero load |
+| MK2 | 124 | sf_cold at zero load |
 
 ## Misses
 
-- gm(MK1) moves by a factor of 105.56 between zero load and 5 mA at ss_cold (4.13 uS at 214 nA, 39.1 nS at 1.25 nA)
-- gm(MK1) moves by a factor of 2.97 between zero load and 5 mA at ff_cold (9.54 uS at 549 nA, 3.21 uS at 166 nA)
-- gm(MK1) moves by a factor of 46.60 between zero load and 5 mA at sf_cold (4.4 uS at 228 nA, 94.4 nS at 3.2 nA)
-- gm(MK1) moves by a factor of 14.10 between zero load and 5 mA at fs_cold (5.11 uS at 276 nA, 362 nS at 15.2 nA)
+Every device of the saturation list is saturated at every corner and load, and no gm(MK1) ratio exceeds 2.0.
