@@ -238,6 +238,8 @@ proc ldohand::bode {path} {
     }
     lassign $points f0 g0
     set target [expr {$g0 - 3.0}]
+    set previous_f $f0
+    set previous_g $g0
     foreach {f g} [lrange $points 2 end] {
         if {$g <= $target} {
             set share [expr {($previous_g - $target) / ($previous_g - $g)}]

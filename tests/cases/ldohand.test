@@ -132,9 +132,12 @@ test ldohand-bode-pole {a pole at 10 Hz under 60 dB is read within 1 %} -body {
     list [format %.4g $gain] [expr {abs($corner / 10.0 - 1) < 0.01}]
 } -result {1000 1}
 
-test ldohand-bode-not-flat {a corner within three times the first frequency fails} -body {
-    catch {ldohand::bode [ldohand_bode {"1 60 1 0" "2 50 2 0"}]}
-} -result 1
+test ldohand-bode-not-flat {a corner within three times the first frequency fails, also at the second point} -body {
+    list [catch {ldohand::bode [ldohand_bode {"1 60 1 0" "2 50 2 0"}]} message] \
+        [string match "*too close to its first point" $message] \
+        [catch {ldohand::bode [ldohand_bode {"1 60 1 0" "2 59 2 0" "2.5 50 2.5 0"}]} message] \
+        [string match "*too close to its first point" $message]
+} -result {1 1 1 1}
 
 test ldohand-bode-garbled {a short line, a word or a gain that never falls fails} -body {
     list [catch {ldohand::bode [ldohand_bode {"1 60 1" "2 50 2 0"}]}] \

@@ -106,49 +106,49 @@ ngspice's `pz` runs on `build/ldo/tb/pz.spice` at every corner and load, with th
 
 ## Failures
 
-- `pz/tt/0` (listed miss): 93 right-half-plane poles at tt, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/tt/10u` (listed miss): no pole search decides at tt, 10 uA (the root -3.386e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/tt/100u` (listed miss): no pole search decides at tt, 100 uA (the root -3.408e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/tt/1m` (listed miss): no pole search decides at tt, 1 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/tt/5m` (listed miss): no pole search decides at tt, 5 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_cold/0` (listed miss): no pole search decides at ss_cold, zero load (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_cold/10u` (listed miss): no pole search decides at ss_cold, 10 uA (the root -2.811e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_cold/100u` (listed miss): no pole search decides at ss_cold, 100 uA (the root -2.77e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_cold/1m` (listed miss): no pole search decides at ss_cold, 1 mA (the root -2.747e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_cold/5m` (listed miss): no pole search decides at ss_cold, 5 mA (the root -2.746e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_hot/0` (listed miss): no pole search decides at ss_hot, zero load (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_hot/10u` (listed miss): no pole search decides at ss_hot, 10 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_hot/100u` (listed miss): no pole search decides at ss_hot, 100 uA (the root -1.477e+11+j0 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_hot/1m` (listed miss): no pole search decides at ss_hot, 1 mA (266 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_hot/5m` (listed miss): 116 right-half-plane poles at ss_hot, 5 mA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_cold/0` (listed miss): no pole search decides at ff_cold, zero load (the root -3.986e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_cold/10u` (listed miss): no pole search decides at ff_cold, 10 uA (238 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_cold/100u` (listed miss): 197 right-half-plane poles at ff_cold, 100 uA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_cold/1m` (listed miss): no pole search decides at ff_cold, 1 mA (the root -4.127e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_cold/5m` (listed miss): no pole search decides at ff_cold, 5 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_hot/0` (listed miss): 216 right-half-plane poles at ff_hot, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_hot/10u` (listed miss): no pole search decides at ff_hot, 10 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_hot/100u` (listed miss): no pole search decides at ff_hot, 100 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_hot/1m` (listed miss): no pole search decides at ff_hot, 1 mA (238 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_hot/5m` (listed miss): no pole search decides at ff_hot, 5 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_cold/0` (listed miss): no pole search decides at sf_cold, zero load (the root -2.458e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_cold/10u` (listed miss): no pole search decides at sf_cold, 10 uA (the root -2.783e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_cold/100u` (listed miss): no pole search decides at sf_cold, 100 uA (the root -2.756e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_cold/1m` (listed miss): no pole search decides at sf_cold, 1 mA (the root -2.737e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_cold/5m` (listed miss): no pole search decides at sf_cold, 5 mA (252 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_cold/0` (listed miss): 115 right-half-plane poles at fs_cold, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_cold/10u` (listed miss): no pole search decides at fs_cold, 10 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_cold/100u` (listed miss): no pole search decides at fs_cold, 100 uA (the root -2.877e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_cold/1m` (listed miss): no pole search decides at fs_cold, 1 mA (the root -2.862e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_cold/5m` (listed miss): no pole search decides at fs_cold, 5 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_hot/0` (listed miss): 245 right-half-plane poles at sf_hot, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_hot/10u` (listed miss): no pole search decides at sf_hot, 10 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_hot/100u` (listed miss): no pole search decides at sf_hot, 100 uA (236 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_hot/1m` (listed miss): no pole search decides at sf_hot, 1 mA (282 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_hot/5m` (listed miss): no pole search decides at sf_hot, 5 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_hot/0` (listed miss): no pole search decides at fs_hot, zero load (the root -3.818e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_hot/10u` (listed miss): no pole search decides at fs_hot, 10 uA (the root -4.2e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_hot/100u` (listed miss): no pole search decides at fs_hot, 100 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_hot/1m` (listed miss): no pole search decides at fs_hot, 1 mA (the root -4.279e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_hot/5m` (listed miss): no pole search decides at fs_hot, 5 mA (the root -4.25e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 77 to 235 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/tt/0` (listed miss): 93 right-half-plane poles at tt, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/tt/10u` (listed miss): no pole search decides at tt, 10 uA (the root -3.386e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/tt/100u` (listed miss): no pole search decides at tt, 100 uA (the root -3.408e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/tt/1m` (listed miss): no pole search decides at tt, 1 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/tt/5m` (listed miss): no pole search decides at tt, 5 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_cold/0` (listed miss): no pole search decides at ss_cold, zero load (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_cold/10u` (listed miss): no pole search decides at ss_cold, 10 uA (the root -2.811e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_cold/100u` (listed miss): no pole search decides at ss_cold, 100 uA (the root -2.77e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_cold/1m` (listed miss): no pole search decides at ss_cold, 1 mA (the root -2.747e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_cold/5m` (listed miss): no pole search decides at ss_cold, 5 mA (the root -2.746e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_hot/0` (listed miss): no pole search decides at ss_hot, zero load (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_hot/10u` (listed miss): no pole search decides at ss_hot, 10 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_hot/100u` (listed miss): no pole search decides at ss_hot, 100 uA (the root -1.477e+11+j0 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_hot/1m` (listed miss): no pole search decides at ss_hot, 1 mA (266 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_hot/5m` (listed miss): 116 right-half-plane poles at ss_hot, 5 mA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_cold/0` (listed miss): no pole search decides at ff_cold, zero load (the root -3.986e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_cold/10u` (listed miss): no pole search decides at ff_cold, 10 uA (238 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_cold/100u` (listed miss): 197 right-half-plane poles at ff_cold, 100 uA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_cold/1m` (listed miss): no pole search decides at ff_cold, 1 mA (the root -4.127e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_cold/5m` (listed miss): no pole search decides at ff_cold, 5 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_hot/0` (listed miss): 216 right-half-plane poles at ff_hot, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_hot/10u` (listed miss): no pole search decides at ff_hot, 10 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_hot/100u` (listed miss): no pole search decides at ff_hot, 100 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_hot/1m` (listed miss): no pole search decides at ff_hot, 1 mA (238 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_hot/5m` (listed miss): no pole search decides at ff_hot, 5 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_cold/0` (listed miss): no pole search decides at sf_cold, zero load (the root -2.458e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_cold/10u` (listed miss): no pole search decides at sf_cold, 10 uA (the root -2.783e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_cold/100u` (listed miss): no pole search decides at sf_cold, 100 uA (the root -2.756e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_cold/1m` (listed miss): no pole search decides at sf_cold, 1 mA (the root -2.737e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_cold/5m` (listed miss): no pole search decides at sf_cold, 5 mA (252 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_cold/0` (listed miss): 115 right-half-plane poles at fs_cold, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_cold/10u` (listed miss): no pole search decides at fs_cold, 10 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_cold/100u` (listed miss): no pole search decides at fs_cold, 100 uA (the root -2.877e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_cold/1m` (listed miss): no pole search decides at fs_cold, 1 mA (the root -2.862e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_cold/5m` (listed miss): no pole search decides at fs_cold, 5 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_hot/0` (listed miss): 245 right-half-plane poles at sf_hot, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_hot/10u` (listed miss): no pole search decides at sf_hot, 10 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_hot/100u` (listed miss): no pole search decides at sf_hot, 100 uA (236 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_hot/1m` (listed miss): no pole search decides at sf_hot, 1 mA (282 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_hot/5m` (listed miss): no pole search decides at sf_hot, 5 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_hot/0` (listed miss): no pole search decides at fs_hot, zero load (the root -3.818e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_hot/10u` (listed miss): no pole search decides at fs_hot, 10 uA (the root -4.2e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_hot/100u` (listed miss): no pole search decides at fs_hot, 100 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_hot/1m` (listed miss): no pole search decides at fs_hot, 1 mA (the root -4.279e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_hot/5m` (listed miss): no pole search decides at fs_hot, 5 mA (the root -4.25e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
 - `agreement/ugf/0` (listed miss): the crossover at tt, zero load is 404 kHz by hand and 212 kHz on the loop bench. Equation (3) with Z1 from equation (8), where gmk2 is taken as the conductance at nk, crosses at 404 kHz against 212 kHz on the loop bench; with Z1 at 1/(Ck Rk) instead it crosses at 258 kHz at zero load but at 405 kHz against 1.34 MHz at 5 mA, so no single reading of Z1 fits this circuit at both loads, as doc/ldo.md explains
