@@ -9,11 +9,11 @@ XSCHEM := xschem -q -x -n -s --rcfile xschem/xschemrc
 SWEEPS := tests/cases/pair.tcl tests/cases/passarray.tcl tests/cases/mirror.tcl \
     tests/cases/caparray.tcl tests/cases/resarray.tcl tests/cases/guardring.tcl
 
-LDO_BENCHES := dc reg dropout loop psrr
+LDO_BENCHES := dc reg dropout loop psrr startup load_step line_step small_step noise
 BENCH_NETLISTS := $(LDO_BENCHES:%=build/ldo/tb/%.spice) build/ldo/tb/pz.spice build/ldo/tb/ibias_source.spice
 BENCH_SOURCES := xschem/xschemrc xschem/ldo.sym $(wildcard xschem/tb/*.sch xschem/tb/*.sym)
 
-.PHONY: all prims draw rings unit review loopstudy ldo ldo-op ldo-hand benches test clean
+.PHONY: all prims draw rings unit review loopstudy ldo ldo-op ldo-hand ldo-noise benches test clean
 .DELETE_ON_ERROR:
 
 # The last line of a block's sign-off.  signoff calls a run OPEN when every
@@ -95,6 +95,11 @@ ldo-op: build/ldo/ldo.spice benches
 # the EAF branch at every corner, written to doc/ldo_hand_analysis.md
 ldo-hand: build/ldo/ldo.spice benches
 	tclsh analysis/ldo_hand.tcl
+
+# Hand estimate of the output noise at 100 Hz, tt and 5 mA beside the noise
+# bench, written to doc/ldo_noise_hand.md
+ldo-noise: build/ldo/ldo.spice benches
+	tclsh analysis/ldo_noise.tcl
 
 # The macromodel study of the LDO loop, its report and plots (outside CI)
 loopstudy: benches

@@ -30,6 +30,7 @@ namespace eval ldoop {
         {pass device and MF} {MPO MF}
         {EAF branch} {MK2 MK1 MKB MB4 MB4C}
         {bias} {MB0 MB1 MB1C MB2 MB3 M12}
+        {bias start-up} {MSU MSD MSP}
         {hold-off} {MWA MNA MIP MIN MHOLD}
         {transient path} {MAR MSAR MA MSA MTN MTNL MBR MSBR MB MSB MTP MTPL}
     }

@@ -6,6 +6,7 @@ S {}
 E {}
 T {Capacitor-less LDO with enhanced active feedback compensation, names as in the paper (M1 to M12, MK1, MK2, Ck, Rk, Cm, MF, Ct1, Mt1, MPO)} 0 -1520 0 0 0.5 0.5 {}
 T {Bias from IBIAS, 0.25 uA for each unit of W 1 um and L 4 um} 0 -1410 0 0 0.35 0.35 {}
+T {Start-up, MSU bypasses MB1C while vcn is low} 1500 -1410 0 0 0.35 0.35 {}
 T {First stage, folded cascode into n1} 0 -1090 0 0 0.35 0.35 {}
 T {Embedded zero Ct1 with Mt1 as Rt1} 0 -570 0 0 0.35 0.35 {}
 T {Second stage into n2} 0 -250 0 0 0.35 0.35 {}
@@ -38,6 +39,18 @@ N 1280 -1350 1280 -1370 {lab=vcn}
 N 1240 -1320 1220 -1320 {lab=vcn}
 N 1280 -1290 1280 -1270 {lab=VSS}
 N 1280 -1320 1300 -1320 {lab=VSS}
+N 1560 -1350 1560 -1370 {lab=pb}
+N 1520 -1320 1500 -1320 {lab=su}
+N 1560 -1290 1560 -1270 {lab=pbc}
+N 1560 -1320 1580 -1320 {lab=VSS}
+N 1800 -1350 1800 -1370 {lab=su}
+N 1760 -1320 1740 -1320 {lab=vcn}
+N 1800 -1290 1800 -1270 {lab=VSS}
+N 1800 -1320 1820 -1320 {lab=VSS}
+N 2040 -1350 2040 -1370 {lab=VIN}
+N 2000 -1320 1980 -1320 {lab=vcn}
+N 2040 -1290 2040 -1270 {lab=su}
+N 2040 -1320 2060 -1320 {lab=VIN}
 N 80 -970 80 -950 {lab=cs}
 N 40 -1000 20 -1000 {lab=pb}
 N 80 -1030 80 -1050 {lab=VIN}
@@ -316,6 +329,39 @@ C {lab_pin.sym} 1280 -1370 0 0 {name=l21 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1220 -1320 0 0 {name=l22 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1280 -1270 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1300 -1320 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 -1320 0 0 {name=MSU
+L=0.5
+W=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1560 -1370 0 0 {name=l231 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1500 -1320 0 0 {name=l232 sig_type=std_logic lab=su}
+C {lab_pin.sym} 1560 -1270 0 0 {name=l233 sig_type=std_logic lab=pbc}
+C {lab_pin.sym} 1580 -1320 0 1 {name=l234 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 -1320 0 0 {name=MSD
+L=4
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1800 -1370 0 0 {name=l235 sig_type=std_logic lab=su}
+C {lab_pin.sym} 1740 -1320 0 0 {name=l236 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1800 -1270 0 0 {name=l237 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 -1320 0 1 {name=l238 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 -1320 0 0 {name=MSP
+L=20
+W=0.42
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2040 -1370 0 0 {name=l239 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 1980 -1320 0 0 {name=l240 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 2040 -1270 0 0 {name=l241 sig_type=std_logic lab=su}
+C {lab_pin.sym} 2060 -1320 0 1 {name=l242 sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/pfet_01v8.sym} 60 -1000 0 0 {name=MT
 L=4
 W=1
