@@ -4,16 +4,17 @@ Design review
 The LDO turns VIN between 1.6 V and 1.95 V into 1.2 V for a load of 0 to 5 mA with 100 pF on chip,
 and the current-mode bandgap that feeds it follows. Its compensation comes from "Enhanced active
 feedback technique with dynamic compensation for low-dropout voltage regulator" (sections 3.1 and
-3.2). The plan for both blocks went through four reviews. The first three read it before any of it
-was built, and the fourth read it again together with the loop study. This page records each
-finding, what we changed or decided, and which test or run will show that it holds.
+3.2). The plan for both blocks went through five reviews. The first three read it before any of it
+was built, the fourth read it again together with the loop study, and the fifth after the first
+schematic. This page records each finding, what we changed or decided, and which test or run will
+show that it holds.
 
 The loop study (``make loopstudy``) compares four compensation strategies on a macromodel and has
 chosen strategy (d). It keeps every element of the paper (the folded-cascode first stage, the second
 stage, MPO, the EAF branch with MK1, MK2, Ck and Rk, Cm with MF, and Ct1 with Mt1) and adds load
-tracking and a transient path to them. No transistor-level circuit or layout of the LDO or the
-bandgap exists yet, so most findings are carried as rules for parts that still have an ``unbuilt:``
-row in ``signoff/pending``.
+tracking and a transient path to them. The LDO is drawn at transistor level in ``xschem/ldo.sch``
+and judged on that schematic, but neither block has a layout yet, so many findings are carried as
+rules for parts that still have an ``unbuilt:`` row in ``signoff/pending``.
 
 The last column of each table says whether the test or run that covers the finding exists in the
 repository today. A finding marked "partly" is covered on the macromodel, on a review deck or on a
@@ -329,8 +330,11 @@ Findings of the second review
        the ramp and again with IBIAS and VREF arriving 10, 50 and 100 us late (T1), and
        ``startup_peak`` holds in every run at all nine corners.
      - The review deck ``analysis/review/startup_peak.sp`` exists and runs in ``make review``.
-       The ``startup_peak`` row is in ``signoff/ldo.limits.toml``. The switch waits on
-       ``unbuilt:ldo:schematic`` and the start-up bench on ``unbuilt:ldo:bench_startup``.
+       The schematic has the switch (MHOLD), and the ``startup`` bench (``xschem/tb/startup.sch``)
+       runs the four cases at zero load and 5 mA at the nine corners in ``make ldo``. The
+       schematic misses ``startup_peak`` (1.49 V at the cold corners, after the bias has started
+       the loop), which stands in ``signoff/pending``, and the row on the extracted LDO waits on
+       ``unbuilt:ldo:layout``.
      - partly
    * - S2
      - A settle time taken as the time until the output stays within 1 % (bandgap) or 2 % (LDO) of
@@ -345,7 +349,10 @@ Findings of the second review
        fully discharged, with VIN from 0 V, ``uic`` on the transient, every capacitor at 0 V and no
        ``.ic`` or ``.nodeset``. T4 tightens the window and the final value.
      - The review deck ``analysis/review/settle_zero.sp`` exists and runs in ``make review``. The
-       start-up benches wait on ``unbuilt:ldo:bench_startup`` and ``unbuilt:bgr:benches``.
+       LDO's ``startup`` bench follows the rule, and ``tests/cases/startbench.test`` runs it on
+       stand-ins: an output stuck at 0 V prints neither figure, and final values 2.9 % and 3.1 %
+       above and below 1.2 V are settled and not settled. The bandgap's bench waits on
+       ``unbuilt:bgr:benches``.
      - partly
    * - S3
      - The Tian probe at VSENSE opens only the main loop. A right-half-plane pole or a poorly
@@ -363,9 +370,11 @@ Findings of the second review
        budget gives the whole LDO, so ``doc/ci_budget.md`` must carry them.
      - On the macromodel the loop study's pole search covers every corner and load (R3). The
        schematic ``pz`` check runs in ``make ldo-hand``, but ngspice's search decides at none of
-       the 45 points (a listed miss). The small-step bench waits on
-       ``unbuilt:ldo:bench_load_step`` and its cost on ``unbuilt:doc:ci_budget``. The Makefile has
-       no ``stability`` target yet.
+       the 45 points (a listed miss). The ``small_step`` bench runs on the schematic at the 45
+       points and over 30 samples at tt in ``make ldo``, and judges ringing by ``ring_ratio``
+       (V3). Every window turns three times at most, so every ratio is 0. Its runs on the
+       extracted LDO wait on ``unbuilt:ldo:layout`` and their cost on ``unbuilt:doc:ci_budget``.
+       The Makefile has no ``stability`` target yet.
      - partly
    * - S4
      - The output current of the bandgap goes as 1/R of ``res_xhigh_po``, so IBIAS and every
@@ -413,9 +422,12 @@ are not in the repository.
      - ``settle_us`` comes from the run with the bias valid during the ramp. The late-bias runs
        (10, 50 and 100 us) sit in the same deck, each lasting 50 us past the bias arrival, and
        print ``peak_v`` only.
-     - The ``startup_settle`` and ``startup_peak`` rows are in ``signoff/ldo.limits.toml``. The
-       bench waits on ``unbuilt:ldo:bench_startup``.
-     - no
+     - The ``startup`` bench prints ``settle_us`` from the bias-valid run only, and each late run
+       lasts 50 us past the bias arrival and prints its own ``peak_v``. A late run in which VOUT
+       never reaches 97 % of 1.2 V prints no peak, because the peak of that start lies beyond the
+       window. ``tests/cases/startbench.test`` checks on a stand-in whose peak grows with the
+       bias delay that the four runs print their four peaks in order.
+     - yes
    * - T2
      - ngspice ``pz`` on the RC-extracted pass array with Cm, 100 pF and the divider returns 787
        poles, 536 of them with a positive real part (up to +7.9e9 rad/s), while a 300 us transient
@@ -426,8 +438,9 @@ are not in the repository.
        stability points judges ringing.
      - The loop study's ``pz`` runs on the macromodel only, and the positive-loop case in
        ``tests/cases/loopmeas.test`` checks the count of right-half-plane poles. The schematic
-       check waits on ``unbuilt:ldo:hand_analysis`` and the small steps on
-       ``unbuilt:ldo:bench_load_step``.
+       check runs in ``make ldo-hand`` and does not decide (a listed miss). The small steps run on
+       the schematic in ``make ldo`` (V3), and on the extracted LDO wait on
+       ``unbuilt:ldo:layout``.
      - partly
    * - T3
      - The CI budget did not close on 2 cores. With the plan's figures for each run the LDO line
@@ -448,9 +461,12 @@ are not in the repository.
      - weakens a check
      - The window runs to twice the limit past VIN at 90 %, the final value is the mean of the
        last 10 us, and ``settle_us`` is printed only when VOUT moves less than 0.5 % over them.
-     - The bench test with that exponential, which must fail, waits on
-       ``unbuilt:ldo:bench_startup``.
-     - no
+     - The ``startup`` bench runs to 109 us. In ``tests/cases/startbench.test`` that exponential,
+       counted from the start of the VIN ramp, now reads its final value within 0.01 % and prints
+       its true settle time, 30.1 us after VIN reaches 90 %, rather than an early one. An output
+       that ends within 3 % but still moves 0.56 % over the last 10 us prints none, and one that
+       moves 0.45 % prints its settle time.
+     - yes
    * - T5
      - The divider and Rk lose their temperature coefficients in ngspice as well. At the hot,
        low-res corners the bench's divider draws 2.94 uA against 3.70 uA by the declared
@@ -575,3 +591,42 @@ study now chooses. Each of them is judged again at transistor level once the LDO
        transistor-level LDO wait on ``unbuilt:ldo:bench_dc``, ``unbuilt:ldo:schematic`` and
        ``unbuilt:ldo:layout``.
      - partly
+
+Fifth review
+------------
+
+The plan changed after the first schematic. It gained a current-mode transient path with an n1
+boost, a start-up rule for the bias, margins beyond the nine corners, a small-step stability row
+and the block-level layout library. One reviewer read the requirements, the whole plan and a
+load-step probe of the schematic's netlist, and ran decks on that netlist through ``signoff sim``.
+Rows V1, V2 and V4 bind the transient path and are recorded with it. The figures of V3 are the
+reviewer's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 24 28 7
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - what covers it
+     - exists
+   * - V3
+     - A ratio of peak-to-peak values over whole windows passes a loop with 9 degrees of margin
+       (sample 3 at 10 uA reads 0.084 and 0.074 against a limit of 0.25), because the slow dip of
+       the main loop fills the first window. Only loops under about 5 degrees fail.
+     - weakens a check
+     - The ``small_step`` bench prints ``ring_ratio``, the second swing of the detrended response
+       over the first, with its threshold set on stand-in loops of 30 degrees, which must pass,
+       and 20 degrees, which must fail.
+     - ``xschem/tb/small_step.sch`` measures each turn against the mean of its two neighbours,
+       and our rows allow 0.5 at the nine corners and five loads and over 30 samples at tt.
+       ``tests/cases/smallstep.test`` runs it on two-pole stand-ins with a 1 MHz crossover: 30
+       degrees gives 0.419 and passes, 20 degrees 0.571 and fails, and the loops just inside
+       and just past the limit (24.94 and 23.65 degrees) give 0.488 and 0.510. A ramp of 1 mV/us
+       or a slow tail under the 30 degree loop moves its ratio by less than 0.01 and 0.03, a
+       sustained oscillation gives 0.9997, and a run that stops early prints no figure. The
+       schematic gives 0 everywhere. The rows on the extracted LDO wait on
+       ``unbuilt:ldo:layout``.
+     - yes

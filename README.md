@@ -43,7 +43,8 @@ them off. `make ldo-op` writes the LDO's operating-point report `doc/ldo_op.md`.
 `make ldo-hand` writes the hand analysis `doc/ldo_hand_analysis.md` (equations (4)
 to (10) of the paper beside the loop bench, and the pole search and EAF branch at
 every corner), and fails on any failure that `tests/cases/ldo_hand_misses.txt`
-does not list; `make test` runs it.
+does not list; `make test` runs it. `make ldo-noise` writes `doc/ldo_noise_hand.md`, a hand
+estimate of the output noise at 100 Hz beside the noise bench.
 `make loopstudy` regenerates the loop study report and its plots; it runs
 outside CI, in about five minutes on 8 cores.
 

@@ -20,8 +20,8 @@ which set its targets.
 ## The transistor-level schematic
 
 `make ldo` netlists `xschem/ldo.sch` with xschem into `build/ldo/ldo.spice`, netlists the
-testbenches `dc`, `reg`, `dropout`, `loop` and `psrr` of `xschem/tb/`, and runs
-`signoff run signoff/ldo.toml`. Until
+testbenches `dc`, `reg`, `dropout`, `loop`, `psrr`, `startup`, `load_step`, `line_step`,
+`small_step` and `noise` of `xschem/tb/`, and runs `signoff run signoff/ldo.toml`. Until
 the layout exists, `signoff` holds the schematic to every row through the row's `schematic` item,
 and the rows themselves stand in `signoff/pending`. Each bench feeds IBIAS from the corner's own
 source (`xschem/tb/ibias_source.sch`), 0.48 V over 480 kohm of `res_xhigh_po` with the kit's
@@ -46,6 +46,7 @@ PMOS and NMOS current sources are units of W 1 um, L 4 um that carry 0.25 uA eac
 | EAF branch | MK2, MK1, MKB, Rs, Rok, Rk, Ck | 15 units of W 2 um, L 8 um; `pfet_01v8_lvt` W 4 um, L 1 um; diode W 0.42 um, L 4 um; 1000, 110 and 30 um of `res_high_po`; 14 MIM units, 11.4 pF |
 | divider | Rf1, Rf2 | 7 and 5 segments of `res_high_po`, W 0.35 um, L 40 um, 480 kohm in all |
 | bias | MB0 (IBIAS diode), MB1 with cascode MB1C, MB2 (pb), MB4 with cascode MB4C (pk) | |
+| bias start-up | MSU, MSD, MSP | W 1 um, L 0.5 um; W 0.42 um, L 4 um; W 0.42 um, L 20 um |
 | hold-off switch | MHOLD, driven by MWA, MNA, MIP and MIN | W 1 um, L 0.5 um from VIN to n2 |
 | transient path | Ctra, Ctrb, MAR, MSAR, MA, MSA, MTN, MTNL, MBR, MSBR, MB, MSB, MTP, MTPL | 1 MIM unit each; MTP at L 0.35 um |
 
@@ -54,6 +55,20 @@ inverter MIP and MIN, whose input a is pulled up by the weak MWA (W 0.42 um, L 2
 down by MNA from the IBIAS mirror. With no IBIAS, a sits at VIN and hg at VSS, so the switch holds
 the pass device off. Once IBIAS flows, MNA wins (53 nA against MWA at tt), hg rises to VIN and the
 switch turns off.
+
+The bias loop needs a start-up device. MB1 sinks its share of IBIAS from the PMOS diode MB2
+through the cascode MB1C, whose gate is vcn, and vcn comes from MB3, which pb drives. That loop
+has a second stable state with no current in it: pb at VIN, vcn near 0.2 V and MB1C off. The first
+schematic stayed there for 400 us after a VIN ramp at tt, and at tt and -40 C the `dc` and `loop`
+benches found it without a nodeset (VOUT at 0.457 V and 0.776 V). MSU now bypasses MB1C from pb
+to pbc while vcn is low. Its gate su is pulled up by MSP, a W 0.42 um, L 20 um PMOS whose gate is
+vcn, and pulled down by MSD, whose gate is vcn too. With the bias off, vcn sits low, MSP wins, su
+rises and MSU passes MB1's current into the pb diode, which starts MB3 and lifts vcn. Once vcn is
+up, MSD holds su within 10 mV of VSS and MSU carries at most 0.04 pA, so it takes no part in the
+running circuit. The start-up costs MSP's current, 38 nA at sf_hot and 66 nA at ff_hot (7 nA at
+tt). MSU draws from MB1, so without IBIAS it injects nothing and the hold-off switch stays in
+charge. The planted `startup_off` fault ties MSU's gate to VSS, and the unit test
+`startpoint-ramp` must then fail.
 
 The transient path senses VOUT through Ctra and Ctrb. Their far plates ga and gb are biased by the
 diodes MAR and MBR at 0.25 uA, so the coupling holds for events shorter than a few hundred
@@ -100,26 +115,43 @@ devices carry femtoamperes, so the path takes no part in the small-signal loop.
 
 ### Results on the schematic
 
-From `make ldo` on this schematic (SIGNOFF OPEN, every binding row pending for want of a layout or
-a bench). It took 84 s on 8 cores and 10.2 CPU-minutes (user and system), the two faults included.
+From `make ldo` on this schematic (SIGNOFF FAIL until `signoff/pending` named the four rows that
+the schematic misses, then OPEN). It took about 3.1 minutes on 8 cores and 13.8 CPU-minutes (user
+and system), the three faults included.
 
 | row | worst on the schematic | limit | margin | where |
 | --- | --- | --- | --- | --- |
-| iq | 23.83 uA | 30 uA at most | 6.2 uA | sf_hot, zero load |
+| iq | 23.87 uA | 30 uA at most | 6.1 uA | sf_hot, zero load |
 | vout | 1.1993 V | 1.164 to 1.236 V | 35 mV | sf_cold, 5 mA |
-| vout_mc | 1.1760 V | 1.164 to 1.236 V | 12 mV | tt, 5 mA, sample 29 |
+| vout_mc | 1.1763 V | 1.164 to 1.236 V | 12 mV | tt, 5 mA, sample 8 |
 | pm | 46.9 deg | 45 deg at least | 1.9 deg | sf_hot, zero load |
-| pm_mc | 46.9 deg | 45 deg at least | 1.9 deg | tt, 10 uA, sample 23 |
+| pm_mc | 47.3 deg | 45 deg at least | 2.3 deg | tt, 10 uA, sample 23 |
 | gm | 17.4 dB | 10 dB at least | 7.4 dB | sf_hot, 100 uA |
 | psrr_10k | -41.1 dB | -40 dB at most | 1.1 dB | sf_cold, 5 mA |
-| psrr_10k_mc | -44.8 dB | -40 dB at most | 4.8 dB | tt, zero load, sample 15 |
+| psrr_10k_mc | -45.1 dB | -40 dB at most | 5.1 dB | tt, zero load, sample 15 |
 | dropout | 159.8 mV | 250 mV at most | 90 mV | sf_cold |
 | load_reg | 0.0154 mV/mA | 1 mV/mA at most | 0.98 mV/mA | fs_hot |
+| undershoot | 401.7 mV | 150 mV at most | missed by 252 mV | fs_hot |
+| overshoot | 230.2 mV | 150 mV at most | missed by 80 mV | fs_hot |
+| startup_settle | 81.7 us | 50 us at most | missed by 32 us | fs_cold, zero load |
+| startup_peak | 1.488 V | 1.32 V at most | missed by 168 mV | ff_cold, zero load, bias 100 us late |
+| ring_ratio (our own) | 0 | 0.5 at most | 0.5 | every corner and load |
+| ring_ratio_mc (our own) | 0 | 0.5 at most | 0.5 | every sample |
 | line_reg (stretch) | 2.25 mV/V | 5 mV/V at most | 2.75 mV/V | sf_cold |
-| psrr_1m (stretch) | -0.40 dB | -20 dB at most | missed by 20 dB | sf_cold, 5 mA |
+| psrr_1m (stretch) | -0.22 dB | -20 dB at most | missed by 20 dB | sf_cold, 5 mA |
+| noise_100hz (stretch) | 4.77 uV/sqrt(Hz) | 3.24 uV/sqrt(Hz) at most | missed by 1.5 uV/sqrt(Hz) | fs_cold |
+| noise_rms (stretch) | 321 uV | 100 uV at most | missed by 221 uV | ss_hot |
+| line_step (stretch) | 361 mV | 50 mV at most | missed by 311 mV | fs_hot, rising VIN |
+
+`signoff` does not measure the stretch row `line_step`. Its deck steps VIN between 1.6 V and
+1.95 V, as the row says, and never uses the corner's VIN, which `signoff` refuses for a row that
+has no reason to say so, and the locked row cannot be given one. Its figure comes from `signoff
+sim` runs of the bench on a scratch configuration with a row of its own, and
+`tests/cases/stepbench.test` checks the bench on stand-ins.
 
 The planted `ck_fifth` fault (Ck's units cut to 8.9 um by 8.9 um, a fifth of their value) is caught
-by the `pm` row, at 24.9 degrees (sf_hot, zero load). The planted `pass_halved` fault (MPO with 40
+by the `pm` row, at 24.9 degrees (sf_hot, zero load). The `startup_off` fault is caught by the unit
+test `startpoint-ramp`. The planted `pass_halved` fault (MPO with 40
 of its 80 fingers) is not caught on the schematic. Its worst dropout is 217.2 mV against 159.8 mV
 for the whole device, both at sf_cold, so the halved device still meets the 250 mV row. We do not
 make the pass device smaller to catch the fault. The layout's wiring from VIN through the pass array to VOUT adds to both figures, and
@@ -138,11 +170,215 @@ search.
 line slope and dropout, with VOUT rising and falling, and on one that never drops out, which must
 print no figure.
 
-The rows without a bench yet are `undershoot`, `overshoot`, `startup_settle` and `startup_peak`. The macromodel's typed load-step deck
-(`benches/ldo/load_step.sp`), run on this schematic at the nine corners in a tuning run, gives
-236 to 399 mV of undershoot and 143 to 230 mV of overshoot against the 150 mV rows (worst at
-fs_hot). The transient path therefore still needs design work, with its bench, before those rows
-can be met.
+### Start-up, transient and noise benches
+
+Each of these benches is drawn in `xschem/tb/`, netlisted by `make benches` and run by `make ldo`
+at the nine corners. Their stand-in tests (`tests/cases/startbench.test`, `stepbench.test`,
+`smallstep.test` and `noisebench.test`) run in `make unit`. The figures below come from the
+`make ldo` run of the results table, except the line step's.
+
+#### Start-up
+
+The `startup` bench (`xschem/tb/startup.sch`) ramps VIN from 0 V to the corner's VIN in 10 us with
+`uic` on the transient, so every node and capacitor starts at 0 V, and no `.ic` or `.nodeset`
+touches the LDO. VREF and IBIAS rise from zero to their value over 1 us at the time `late`. In the
+first run they are present from the start, and in three more they arrive 10, 50 and 100 us after
+the ramp began. IBIAS is the corner's own source, whose current passes through a 0 V source and
+is copied by a B source that applies the same scale. The load is a resistor of 1.2 V over the load
+current, because an ideal 5 mA source would pull a discharged output below ground before the pass
+device turns on. The deck runs all four cases at zero load and at 5 mA.
+
+VIN reaches 90 % at 9 us, so the first run ends at 109 us, twice the 50 us limit past that point.
+Its final value is the mean of VOUT over the last 10 us. `settle_us` is the last time VOUT lies
+outside 2 % of that value, interpolated to the band's edge and counted from VIN at 90 %. It is
+printed only when the final value lies within 3 % of 1.2 V and VOUT moves less than 0.5 % over the
+last 10 us. Each late run lasts 50 us past the bias arrival and prints only its own `peak_v`. A
+run in which VOUT never reaches 97 % of 1.2 V prints no peak, because the peak of that start lies
+beyond its window, so a start that is too slow fails the row instead of passing it with the low
+peak of an output that has not started. No measure carries a figure's name, because `signoff`
+reads a measure's own printout as a figure too.
+
+`tests/cases/startbench.test` runs the bench on stand-ins. A clean first-order start (4 us from
+12 us) prints its settle time of 18.65 us within 1 %, and an output stuck at 0 V prints neither
+figure. The third review's exponential, 1.2 V (1 - exp(-t/10 us)) from the start of the ramp, now
+reads its final value within 0.01 % and prints its true settle time, 30.1 us. An output that ends
+within 3 % of 1.2 V but still moves 0.56 % over the last 10 us prints no settle time, and one that
+moves 0.45 % does. Final values 2.9 % above and below 1.2 V are settled, and 3.1 % are not. A
+stand-in whose VOUT gets a kick of 1 mV for each microsecond that the bias was late gives each of
+the four runs its own peak, and one that stays below 97 % of 1.2 V prints no peak at all.
+
+| corner | settle_us, 0 / 5 mA | peak_v with the bias valid, 0 / 5 mA | highest late peak, 0 / 5 mA |
+| --- | --- | --- | --- |
+| tt | 47.5 / 40.1 | 1.468 / 1.289 | 1.461 / 1.276 |
+| ss_cold | 79.0 / 74.5 | 1.487 / 1.381 | none / none |
+| ss_hot | 35.7 / 32.7 | 1.368 / 1.200 | 1.382 / 1.200 |
+| ff_cold | 44.4 / 41.0 | 1.445 / 1.451 | 1.488 / 1.452 |
+| ff_hot | 17.9 / 17.6 | 1.266 / 1.201 | 1.289 / 1.201 |
+| sf_cold | 74.8 / 71.7 | 1.451 / 1.384 | none / none |
+| fs_cold | 81.7 / 74.7 | 1.487 / 1.374 | none / none |
+| sf_hot | 19.2 / 17.5 | 1.352 / 1.200 | 1.326 / 1.200 |
+| fs_hot | 23.7 / 20.0 | 1.312 / 1.201 | 1.308 / 1.201 |
+
+Every start ends regulated, at every corner and also at tt and -40 C (settle 61.0 and 56.7 us at
+VIN 1.6 V, 60.7 and 55.0 us at 1.95 V, from the unit test `startpoint`). Both rows miss, for one
+reason. With VOUT at 0 V the input pair steers all of the tail into M2, and n1 rises only on M4's
+0.75 uA into about 38 pF (Ck and Ct1), so M9 turns on and n2 falls about 30 us after the bias is
+valid at tt and about 45 us at the cold corners, where IBIAS is 0.73 uA. Then MPO turns on hard and
+VOUT passes 1.2 V within a few hundred nanoseconds, long before n1 can slew back, so it overshoots
+to about 1.49 V. At zero load only the divider and MF pull it back, which takes tens of
+microseconds, and at ss_cold, sf_cold and fs_cold a late bias leaves VOUT below 97 % of 1.2 V
+50 us after its arrival. A boost that sources current into n1 while VOUT lies far below its target
+would cut the delay, and the transient path that is designed next is meant to catch the overshoot.
+
+#### Load step
+
+The `load_step` bench (`xschem/tb/load_step.sch`) holds VIN at the corner's value and steps the
+load from 0 to 5 mA at 1 us and back at 26 us, each edge taking 200 ns. The undershoot is the mean
+of VOUT over the 500 ns before the rising edge less the lowest VOUT while the load is on. The
+overshoot is the highest VOUT after the falling edge less the mean over the 500 ns before that
+edge. On the schematic VOUT comes within 0.5 mV of its final value within 20 us of either edge at
+the slowest corner, which sets the hold of 25 us, and its highest point after the falling edge
+comes within 2.1 us, so the run ends 8 us after that edge. We trust a level only while VOUT moves
+by at most 0.5 mV over its 500 ns. Otherwise the bench prints no figure for that edge and says
+why, and the row fails. VOUT rings within tens of nanoseconds of each edge, and a coarse time step
+misses that ringing or even follows another path after the falling edge (at fs_hot a 40 ns step
+gave 323 mV of undershoot, a 20 ns step 468 mV and a 0.625 ns step 403 mV). Two pacing sources
+that drive nothing therefore place a breakpoint every 2.5 ns for the first microsecond after each
+edge, which holds the step near 1 ns there, and the step stays below 20 ns elsewhere. Halving both
+moves no figure by more than 0.7 %.
+
+`tests/cases/stepbench.test` runs the bench on a stand-in whose VOUT is 1.2 V less a gain times the
+load current through a 30 ns high-pass, with one gain for a rising load and another for a falling
+one. The dip of 50 mV and the rise of 25 mV, and the reverse, come out within 1 %, so a factor of 2
+or a swapped edge fails. A level that moves 0.55 mV before an edge drops that edge's figure, and
+one that moves 0.45 mV does not.
+
+| corner | undershoot_mv | overshoot_mv |
+| --- | --- | --- |
+| tt | 297.9 | 191.4 |
+| ss_cold | 265.5 | 170.0 |
+| ss_hot | 356.8 | 225.9 |
+| ff_cold | 237.7 | 142.5 |
+| ff_hot | 329.3 | 217.8 |
+| sf_cold | 262.5 | 168.8 |
+| fs_cold | 265.3 | 182.7 |
+| sf_hot | 327.2 | 202.7 |
+| fs_hot | 401.7 | 230.2 |
+
+Both rows miss at every corner, except the overshoot at ff_cold (142.5 mV). The transient path
+is redesigned next for them.
+
+#### Line step
+
+The `line_step` bench (`xschem/tb/line_step.sch`) draws 5 mA and steps VIN from 1.6 V to 1.95 V at
+1 us and back at 17 us, with 200 ns edges. It does not use the corner's VIN, because the row
+covers both ends of the range. It prints `dv_mv` twice, first for the rising and then for the
+falling edge, each the largest change of VOUT either way from its mean over the 500 ns before that
+edge. VOUT comes within 0.5 mV of its final value within 13 us of either edge at the slowest corner,
+which sets the hold of 16 us, and the run ends 8 us after the falling edge. The check of each level
+and the control of the time step are those of the load step bench. The stand-in tests answer the
+rising and the falling VIN edge with different changes, in both orders and with the sign inverted,
+and a stand-in that does not draw 5 mA gets other figures.
+
+| corner | dv_mv, rising VIN | dv_mv, falling VIN |
+| --- | --- | --- |
+| tt | 272.0 | 215.3 |
+| ss_cold | 251.4 | 236.6 |
+| ss_hot | 302.1 | 226.4 |
+| ff_cold | 247.4 | 203.7 |
+| ff_hot | 328.2 | 191.3 |
+| sf_cold | 226.6 | 255.4 |
+| fs_cold | 235.9 | 245.0 |
+| sf_hot | 345.7 | 179.7 |
+| fs_hot | 360.7 | 188.2 |
+
+These figures come from `signoff sim` runs of the bench on the schematic with a scratch
+configuration, not from `make ldo`, which does not measure this row. The stretch row asks for
+50 mV. On the rising VIN edge VOUT swings at about 20 MHz between 0.94 V and 1.56 V at every
+corner, and at the cold corners it rings for about 1.2 us. A global step of 0.625 ns gives the same
+waveform, so this is the circuit. The fall detector of today's transient path is referred to VIN,
+so a rising VIN looks to it like a falling VOUT (the fifth review's V4), which the next design of
+the path removes.
+
+#### Small step
+
+The `small_step` bench (`xschem/tb/small_step.sch`) judges the inner loops (the EAF branch, Cm and
+the transient path), which the Tian probe of the `loop` bench leaves closed. The load steps up by a
+tenth of the row's load (10 uA at zero load) with a 200 ns edge at 1 us, holds for 10 us and steps
+back the same way. For each window, from the edge's end to 10 us later, the bench prints `dip_mv`,
+the largest excursion of VOUT from its level at the start of the edge, and `ring_ratio`. To find
+the ratio we take the turning points of VOUT with a hysteresis of 1e-3 of the window's range. The
+first turning point is the bottom of the dip, or the window's first point when VOUT is already
+recovering at the edge's end. The second and third are each measured from the mean of their two
+neighbours, and the ratio is the third's excursion over the second's. Taking each turn against its
+neighbours removes the slow recovery of the main loop, which filled the first window of an earlier
+peak-to-peak measure and let a loop with 9 degrees of margin pass. A window with fewer than four
+turning points has no second swing and prints a ratio of 0.
+
+For a two-pole loop the ratio is exp(-pi zeta/sqrt(1 - zeta^2)), which is 0.42 at 30 degrees of
+phase margin, 0.50 at 24.3 degrees and 0.57 at 20 degrees, and our rows allow 0.5 at most at every
+corner and load and in each of 30 mismatch samples at tt. `tests/cases/smallstep.test` runs the
+bench on two-pole stand-ins with a 1 MHz crossover:
+
+| phase margin | analytic ratio | measured, both windows | row |
+| --- | --- | --- | --- |
+| 45 deg | 0.233 | 0.235 | met |
+| 30 deg | 0.416 | 0.419 | met |
+| 24.94 deg | 0.490 | 0.488 | met |
+| 23.65 deg | 0.510 | 0.510 | missed |
+| 20 deg | 0.569 | 0.571 | missed |
+| 10 deg | 0.759 | 0.758 | missed |
+
+A ramp of 1 mV/us under the 30 degree loop moves its ratio by less than 0.01, and a slow tail of
+10 mV by less than 0.03. A loop with 0.01 degree of margin gives 0.9997, and a transient that stops
+before a window ends prints no figure. A 60 degree loop turns only three times above the
+hysteresis, so its ratio of 0.088 reads as 0, which is harmless against a limit of 0.5.
+
+On the schematic every window turns at most three times, at the nine corners and five loads and in
+all 30 samples, so every ratio is 0. The largest dip is 42.4 mV at ss_hot and zero load, and 11 to
+16 mV at 5 mA.
+
+#### Noise
+
+The `noise` bench (`xschem/tb/noise.sch`) runs ngspice's noise analysis at VOUT with 5 mA of load,
+from 10 Hz to 100 kHz at 50 points a decade. It prints the density at 100 Hz (`vn_100hz_uv`) and
+the integral over that band (`vn_rms_uv`). ngspice integrates each interval between adjacent points
+as a power law, so its total covers exactly the swept band, and the bench prints no figure for any
+other band. VREF is an ideal source. IBIAS must carry the corner's value, but the bias block would
+pass the noise of its resistor into IBIAS through its B source. The block therefore drives only a
+0 V source, and an ideal source is set to the current found there before the noise run. The bench
+selects ngspice's sparse solver itself, because the noise analysis does not run with KLU.
+`tests/cases/noisebench.test` runs the bench on stand-ins with a thermal and a flicker output noise
+that must be met within 1 %, and on one whose output follows its IBIAS current, which must stay as
+quiet as without it.
+
+`make ldo-noise` (`analysis/ldo_noise.tcl`) writes the hand estimate `doc/ldo_noise_hand.md`. It
+takes the drain-current noise at 100 Hz of each first-stage device from a run of that device alone
+at its operating point, and refers it by hand to n1, to vfb through the pair's transconductance and
+to VOUT through VOUT/vfb (2.4), where the loop gain is 26000. The cascodes pass 0.974 of a current
+at their sources and 0.026 of their own noise. At tt the estimate is 4.406 uV/sqrt(Hz) against
+4.407 uV/sqrt(Hz) on the bench, and each term lies within 0.1 % of its share in ngspice's noise
+summary. The flicker noise of the folding sinks M7 and M8 carries 90 % of the power, M3 and M4 7 %
+and the input pair 3 %. The unit test fails when the estimate lies more than 10 % from the bench.
+
+| corner | vn_100hz_uv | vn_rms_uv |
+| --- | --- | --- |
+| tt | 4.41 | 274 |
+| ss_cold | 4.72 | 290 |
+| ss_hot | 4.46 | 321 |
+| ff_cold | 4.35 | 235 |
+| ff_hot | 4.18 | 251 |
+| sf_cold | 4.62 | 298 |
+| fs_cold | 4.77 | 288 |
+| sf_hot | 4.16 | 252 |
+| fs_hot | 4.25 | 252 |
+
+The schematic misses both stretch rows at every corner, by 28 % to 47 % on the density (against
+3.24 uV/sqrt(Hz)) and by 2.4 to 3.2 times on the integral (against 100 uV). Over the whole band at
+tt the folding sinks carry about half of the power, the bias chain MB0, MB1 and MB2 30 % and M9
+10 %, because above a few kilohertz the first stage's gain falls and the noise of the bias lines and
+the second stage reaches VOUT with less attenuation. Folding sinks of a larger gate area and a lower
+gm are the first place to look.
 
 ### Operating point
 
@@ -227,11 +463,11 @@ inversion everywhere, and the gm(MK1) spread is 1.70 at most (ss_cold). On attem
 reached 106 at ss_cold, which the hand analysis failed at the four cold corners.
 
 ngspice's pole search of the loop opened at VSENSE (`xschem/tb/pz.sch`, with the study's DC tie)
-runs at the nine corners and five loads and does not decide on this netlist. The schematic is a
-network of 293 equations. At every point the last search tried either gives up, finds another
-number of poles than the 292 that most first searches find, returns one complex root many times
-(125 times at tt and zero load with the first tie), or returns 93 to 245 roots in the right
-half-plane (93 at tt and zero load with the second tie). None of those roots shows in the loop,
+runs at the nine corners and five loads and does not decide on this netlist. At every point the
+last search tried either gives up, finds another number of poles than the 308 that most first
+searches find on the schematic with its start-up device (292 before it), returns one complex root
+many times, or returns 89 to 236 roots in the right half-plane (89 at tt and zero load). None of
+those roots shows in the loop,
 supply-rejection or DC benches, so we read them as a failure of the search, not of the circuit, but
 the check cannot say so. It therefore fails at all 45 points, and the failure is a listed miss.
 The same deck finds the single pole of a stand-in, and its right-half-plane twin, in
@@ -520,11 +756,19 @@ from xschem, whose IBIAS source is a slightly different network for the search, 
 - There is no layout yet, so every binding row stands in `signoff/pending`. The schematic's margins
   are narrow (1.1 dB of `psrr_10k`, 1.9 degrees of `pm`), and the layout's parasitics will take some
   of them.
-- The transient path misses the load-step rows on the schematic (236 to 399 mV of undershoot in a
-  tuning run), and the load-step, start-up, line-step and noise benches are not drawn yet.
-- The stretch row `psrr_1m` is missed, at -0.40 dB at sf_cold and 5 mA.
+- The transient path misses `undershoot` (237.7 to 401.7 mV) and `overshoot` (142.5 to 230.2 mV),
+  and on a rising VIN it oscillates near 20 MHz, which gives 180 to 361 mV on the stretch row
+  `line_step`.
+- The start-up rows miss: `startup_settle` by up to 32 us (fs_cold) and `startup_peak` by up to
+  168 mV (ff_cold), and at the cold corners a late bias leaves VOUT unstarted 50 us after it
+  arrives. Both come from n1's slow charge and the overshoot that follows it.
+- `signoff` does not measure the stretch row `line_step`, whose deck rightly never uses the corner's
+  VIN.
+- The stretch rows `psrr_1m` (-0.22 dB at sf_cold and 5 mA), `noise_100hz` (4.77 uV/sqrt(Hz) at
+  fs_cold) and `noise_rms` (321 uV at ss_hot) are missed.
 - The `pass_halved` fault is not caught on the schematic (217.2 mV against the 250 mV row).
 - The pole search of the loop opened at VSENSE does not decide on the schematic at any of the 45
   points, and the hand crossover at zero load is 1.9 times the bench's. Both are listed misses of
-  the hand analysis.
+  the hand analysis. The small-step rows now judge the inner loops on the schematic, and every
+  window there turns three times at most.
 - The macromodel study below still has ideal capacitors and no mismatch. The schematic has both.

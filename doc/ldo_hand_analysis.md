@@ -90,65 +90,65 @@ gm(MK1) is judged on the device's own gm, which the branch's 1/(Rs + 1/gm) would
 
 ## Pole search of the loop opened at VSENSE
 
-ngspice's `pz` runs on `build/ldo/tb/pz.spice` at every corner and load, with the tie time constants 1m, 10u, 300u, 30m s in turn until a search decides. A search decides when it runs to the end, finds the network's pole count (292, the count that most first searches found) and finds no root twice. A decided search with a pole in the right half-plane fails, and so does a point where no search decides.
+ngspice's `pz` runs on `build/ldo/tb/pz.spice` at every corner and load, with the tie time constants 1m, 10u, 300u, 30m s in turn until a search decides. A search decides when it runs to the end, finds the network's pole count (308, the count that most first searches found) and finds no root twice. A decided search with a pole in the right half-plane fails, and so does a point where no search decides.
 
 | corner | zero load | 10 uA | 100 uA | 1 mA | 5 mA |
 | --- | --- | --- | --- | --- | --- |
-| tt | 93 right-half-plane poles | undecided: the root -3.386e+06+j-1e+08 rad/s found twice or more | undecided: the root -3.408e+06+j-1e+08 rad/s found twice or more | undecided: the search gave up | undecided: the search gave up |
-| ss_cold | undecided: the search gave up | undecided: the root -2.811e+06+j-1e+08 rad/s found twice or more | undecided: the root -2.77e+06+j-1e+08 rad/s found twice or more | undecided: the root -2.747e+06+j-1e+08 rad/s found twice or more | undecided: the root -2.746e+06+j-1e+08 rad/s found twice or more |
-| ss_hot | undecided: 293 poles found where the network has 292 | undecided: 293 poles found where the network has 292 | undecided: the root -1.477e+11+j0 rad/s found twice or more | undecided: 266 poles found where the network has 292 | 116 right-half-plane poles |
-| ff_cold | undecided: the root -3.986e+06+j-1e+08 rad/s found twice or more | undecided: 238 poles found where the network has 292 | 197 right-half-plane poles | undecided: the root -4.127e+06+j-1e+08 rad/s found twice or more | undecided: the search gave up |
-| ff_hot | 216 right-half-plane poles | undecided: 293 poles found where the network has 292 | undecided: 293 poles found where the network has 292 | undecided: 238 poles found where the network has 292 | undecided: the search gave up |
-| sf_cold | undecided: the root -2.458e+06+j-1e+08 rad/s found twice or more | undecided: the root -2.783e+06+j-1e+08 rad/s found twice or more | undecided: the root -2.756e+06+j-1e+08 rad/s found twice or more | undecided: the root -2.737e+06+j-1e+08 rad/s found twice or more | undecided: 252 poles found where the network has 292 |
-| fs_cold | 115 right-half-plane poles | undecided: 293 poles found where the network has 292 | undecided: the root -2.877e+06+j-1e+08 rad/s found twice or more | undecided: the root -2.862e+06+j-1e+08 rad/s found twice or more | undecided: 293 poles found where the network has 292 |
-| sf_hot | 245 right-half-plane poles | undecided: 293 poles found where the network has 292 | undecided: 236 poles found where the network has 292 | undecided: 282 poles found where the network has 292 | undecided: the search gave up |
-| fs_hot | undecided: the root -3.818e+06+j-1e+08 rad/s found twice or more | undecided: the root -4.2e+06+j-1e+08 rad/s found twice or more | undecided: 293 poles found where the network has 292 | undecided: the root -4.279e+06+j-1e+08 rad/s found twice or more | undecided: the root -4.25e+06+j-1e+08 rad/s found twice or more |
+| tt | 89 right-half-plane poles | undecided: the root -3.43e+06+j-1e+08 rad/s found twice or more | undecided: 309 poles found where the network has 308 | undecided: the root -3.452e+06+j-1e+08 rad/s found twice or more | undecided: the search gave up |
+| ss_cold | undecided: 309 poles found where the network has 308 | undecided: 309 poles found where the network has 308 | undecided: 309 poles found where the network has 308 | undecided: the root -2.778e+06+j-1e+08 rad/s found twice or more | undecided: the search gave up |
+| ss_hot | undecided: 303 poles found where the network has 308 | undecided: 305 poles found where the network has 308 | undecided: the root -3.056e+06+j-1e+08 rad/s found twice or more | undecided: the root -3.035e+06+j-1e+08 rad/s found twice or more | undecided: the search gave up |
+| ff_cold | undecided: the search gave up | undecided: 309 poles found where the network has 308 | undecided: the search gave up | undecided: the search gave up | undecided: the search gave up |
+| ff_hot | 104 right-half-plane poles | undecided: 309 poles found where the network has 308 | 133 right-half-plane poles | undecided: the search gave up | undecided: the search gave up |
+| sf_cold | 213 right-half-plane poles | undecided: the search gave up | 217 right-half-plane poles | undecided: the search gave up | undecided: the search gave up |
+| fs_cold | undecided: the search gave up | undecided: the search gave up | 190 right-half-plane poles | undecided: the search gave up | undecided: 309 poles found where the network has 308 |
+| sf_hot | 207 right-half-plane poles | undecided: the root -4.107e+06+j-1e+08 rad/s found twice or more | undecided: 268 poles found where the network has 308 | undecided: the search gave up | undecided: the root -4.261e+06+j-1e+08 rad/s found twice or more |
+| fs_hot | undecided: the root -3.846e+06+j-1e+08 rad/s found twice or more | undecided: the search gave up | undecided: the search gave up | undecided: 309 poles found where the network has 308 | 236 right-half-plane poles |
 
 ## Failures
 
-- `pz/tt/0` (listed miss): 93 right-half-plane poles at tt, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/tt/10u` (listed miss): no pole search decides at tt, 10 uA (the root -3.386e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/tt/100u` (listed miss): no pole search decides at tt, 100 uA (the root -3.408e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/tt/1m` (listed miss): no pole search decides at tt, 1 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/tt/5m` (listed miss): no pole search decides at tt, 5 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_cold/0` (listed miss): no pole search decides at ss_cold, zero load (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_cold/10u` (listed miss): no pole search decides at ss_cold, 10 uA (the root -2.811e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_cold/100u` (listed miss): no pole search decides at ss_cold, 100 uA (the root -2.77e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_cold/1m` (listed miss): no pole search decides at ss_cold, 1 mA (the root -2.747e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_cold/5m` (listed miss): no pole search decides at ss_cold, 5 mA (the root -2.746e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_hot/0` (listed miss): no pole search decides at ss_hot, zero load (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_hot/10u` (listed miss): no pole search decides at ss_hot, 10 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_hot/100u` (listed miss): no pole search decides at ss_hot, 100 uA (the root -1.477e+11+j0 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_hot/1m` (listed miss): no pole search decides at ss_hot, 1 mA (266 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ss_hot/5m` (listed miss): 116 right-half-plane poles at ss_hot, 5 mA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_cold/0` (listed miss): no pole search decides at ff_cold, zero load (the root -3.986e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_cold/10u` (listed miss): no pole search decides at ff_cold, 10 uA (238 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_cold/100u` (listed miss): 197 right-half-plane poles at ff_cold, 100 uA. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_cold/1m` (listed miss): no pole search decides at ff_cold, 1 mA (the root -4.127e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_cold/5m` (listed miss): no pole search decides at ff_cold, 5 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_hot/0` (listed miss): 216 right-half-plane poles at ff_hot, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_hot/10u` (listed miss): no pole search decides at ff_hot, 10 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_hot/100u` (listed miss): no pole search decides at ff_hot, 100 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_hot/1m` (listed miss): no pole search decides at ff_hot, 1 mA (238 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/ff_hot/5m` (listed miss): no pole search decides at ff_hot, 5 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_cold/0` (listed miss): no pole search decides at sf_cold, zero load (the root -2.458e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_cold/10u` (listed miss): no pole search decides at sf_cold, 10 uA (the root -2.783e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_cold/100u` (listed miss): no pole search decides at sf_cold, 100 uA (the root -2.756e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_cold/1m` (listed miss): no pole search decides at sf_cold, 1 mA (the root -2.737e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_cold/5m` (listed miss): no pole search decides at sf_cold, 5 mA (252 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_cold/0` (listed miss): 115 right-half-plane poles at fs_cold, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_cold/10u` (listed miss): no pole search decides at fs_cold, 10 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_cold/100u` (listed miss): no pole search decides at fs_cold, 100 uA (the root -2.877e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_cold/1m` (listed miss): no pole search decides at fs_cold, 1 mA (the root -2.862e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_cold/5m` (listed miss): no pole search decides at fs_cold, 5 mA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_hot/0` (listed miss): 245 right-half-plane poles at sf_hot, zero load. ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_hot/10u` (listed miss): no pole search decides at sf_hot, 10 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_hot/100u` (listed miss): no pole search decides at sf_hot, 100 uA (236 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_hot/1m` (listed miss): no pole search decides at sf_hot, 1 mA (282 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/sf_hot/5m` (listed miss): no pole search decides at sf_hot, 5 mA (the search gave up). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_hot/0` (listed miss): no pole search decides at fs_hot, zero load (the root -3.818e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_hot/10u` (listed miss): no pole search decides at fs_hot, 10 uA (the root -4.2e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_hot/100u` (listed miss): no pole search decides at fs_hot, 100 uA (293 poles found where the network has 292). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_hot/1m` (listed miss): no pole search decides at fs_hot, 1 mA (the root -4.279e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
-- `pz/fs_hot/5m` (listed miss): no pole search decides at fs_hot, 5 mA (the root -4.25e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the 293-equation schematic netlist: at every point its last search gives up, finds another pole count, repeats one complex root, or returns 93 to 245 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/tt/0` (listed miss): 89 right-half-plane poles at tt, zero load. ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/tt/10u` (listed miss): no pole search decides at tt, 10 uA (the root -3.43e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/tt/100u` (listed miss): no pole search decides at tt, 100 uA (309 poles found where the network has 308). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/tt/1m` (listed miss): no pole search decides at tt, 1 mA (the root -3.452e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/tt/5m` (listed miss): no pole search decides at tt, 5 mA (the search gave up). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_cold/0` (listed miss): no pole search decides at ss_cold, zero load (309 poles found where the network has 308). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_cold/10u` (listed miss): no pole search decides at ss_cold, 10 uA (309 poles found where the network has 308). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_cold/100u` (listed miss): no pole search decides at ss_cold, 100 uA (309 poles found where the network has 308). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_cold/1m` (listed miss): no pole search decides at ss_cold, 1 mA (the root -2.778e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_cold/5m` (listed miss): no pole search decides at ss_cold, 5 mA (the search gave up). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_hot/0` (listed miss): no pole search decides at ss_hot, zero load (303 poles found where the network has 308). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_hot/10u` (listed miss): no pole search decides at ss_hot, 10 uA (305 poles found where the network has 308). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_hot/100u` (listed miss): no pole search decides at ss_hot, 100 uA (the root -3.056e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_hot/1m` (listed miss): no pole search decides at ss_hot, 1 mA (the root -3.035e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ss_hot/5m` (listed miss): no pole search decides at ss_hot, 5 mA (the search gave up). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_cold/0` (listed miss): no pole search decides at ff_cold, zero load (the search gave up). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_cold/10u` (listed miss): no pole search decides at ff_cold, 10 uA (309 poles found where the network has 308). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_cold/100u` (listed miss): no pole search decides at ff_cold, 100 uA (the search gave up). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_cold/1m` (listed miss): no pole search decides at ff_cold, 1 mA (the search gave up). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_cold/5m` (listed miss): no pole search decides at ff_cold, 5 mA (the search gave up). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_hot/0` (listed miss): 104 right-half-plane poles at ff_hot, zero load. ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_hot/10u` (listed miss): no pole search decides at ff_hot, 10 uA (309 poles found where the network has 308). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_hot/100u` (listed miss): 133 right-half-plane poles at ff_hot, 100 uA. ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_hot/1m` (listed miss): no pole search decides at ff_hot, 1 mA (the search gave up). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/ff_hot/5m` (listed miss): no pole search decides at ff_hot, 5 mA (the search gave up). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_cold/0` (listed miss): 213 right-half-plane poles at sf_cold, zero load. ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_cold/10u` (listed miss): no pole search decides at sf_cold, 10 uA (the search gave up). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_cold/100u` (listed miss): 217 right-half-plane poles at sf_cold, 100 uA. ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_cold/1m` (listed miss): no pole search decides at sf_cold, 1 mA (the search gave up). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_cold/5m` (listed miss): no pole search decides at sf_cold, 5 mA (the search gave up). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_cold/0` (listed miss): no pole search decides at fs_cold, zero load (the search gave up). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_cold/10u` (listed miss): no pole search decides at fs_cold, 10 uA (the search gave up). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_cold/100u` (listed miss): 190 right-half-plane poles at fs_cold, 100 uA. ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_cold/1m` (listed miss): no pole search decides at fs_cold, 1 mA (the search gave up). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_cold/5m` (listed miss): no pole search decides at fs_cold, 5 mA (309 poles found where the network has 308). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_hot/0` (listed miss): 207 right-half-plane poles at sf_hot, zero load. ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_hot/10u` (listed miss): no pole search decides at sf_hot, 10 uA (the root -4.107e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_hot/100u` (listed miss): no pole search decides at sf_hot, 100 uA (268 poles found where the network has 308). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_hot/1m` (listed miss): no pole search decides at sf_hot, 1 mA (the search gave up). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/sf_hot/5m` (listed miss): no pole search decides at sf_hot, 5 mA (the root -4.261e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_hot/0` (listed miss): no pole search decides at fs_hot, zero load (the root -3.846e+06+j-1e+08 rad/s found twice or more). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_hot/10u` (listed miss): no pole search decides at fs_hot, 10 uA (the search gave up). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_hot/100u` (listed miss): no pole search decides at fs_hot, 100 uA (the search gave up). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_hot/1m` (listed miss): no pole search decides at fs_hot, 1 mA (309 poles found where the network has 308). ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
+- `pz/fs_hot/5m` (listed miss): 236 right-half-plane poles at fs_hot, 5 mA. ngspice's pole search does not decide on the schematic netlist: at every point its last search gives up, finds another pole count than the 308 that most first searches find, repeats one complex root, or returns 89 to 236 right-half-plane roots that none of the loop, psrr or dc benches shows
 - `agreement/ugf/0` (listed miss): the crossover at tt, zero load is 404 kHz by hand and 212 kHz on the loop bench. Equation (3) with Z1 from equation (8), where gmk2 is taken as the conductance at nk, crosses at 404 kHz against 212 kHz on the loop bench; with Z1 at 1/(Ck Rk) instead it crosses at 258 kHz at zero load but at 405 kHz against 1.34 MHz at 5 mA, so no single reading of Z1 fits this circuit at both loads, as doc/ldo.md explains

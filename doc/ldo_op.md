@@ -16,6 +16,7 @@ The region comes from the magnitudes of vgs, vth, vds and vdsat that ngspice rep
 | pass device and MF | MPO, MF |
 | EAF branch | MK2, MK1, MKB, MB4, MB4C |
 | bias | MB0, MB1, MB1C, MB2, MB3, M12 |
+| bias start-up | MSU, MSD, MSP |
 | hold-off | MWA, MNA, MIP, MIN, MHOLD |
 | transient path | MAR, MSAR, MA, MSA, MTN, MTNL, MBR, MSBR, MB, MSB, MTP, MTPL |
 
@@ -53,6 +54,9 @@ The overdrive is |vgs| - |vth| and the headroom |vds| - |vdsat|. Devices on the 
 | bias | MB2 | saturation | 144 | 955 | 479 nA |  | 4.93 uS |  | 5.17 nS |
 | bias | MB3 | saturation | 144 | 798 | 478 nA |  | 4.92 uS |  | 5.3 nS |
 | bias | M12 | saturation | 307 | 573 | 478 nA |  | 3.01 uS |  | 8.08 nS |
+| bias start-up | MSU | off | -506 | 467 | 0.198 fA |  | 5.29 fS |  | 0.0514 fS |
+| bias start-up | MSD | triode | 304 | -268 | 7.22 nA |  | 25.5 nS |  | 6.59 uS |
+| bias start-up | MSP | saturation | 71 | 1696 | 7.22 nA |  | 100 nS |  | 236 pS |
 | hold-off | MWA | saturation | 277 | 1553 | 53.2 nA |  | 353 nS |  | 765 pS |
 | hold-off | MNA | triode | 89 | -98 | 53.2 nA |  | 595 nS |  | 16.6 uS |
 | hold-off | MIP | triode | 915 | -797 | 1.92 pA |  | 1.84 pS |  | 52.2 uS |
@@ -69,7 +73,7 @@ The overdrive is |vgs| - |vth| and the headroom |vds| - |vdsat|. Devices on the 
 | transient path | MB | saturation | 86 | 1645 | 763 nA |  | 12.6 uS |  | 38.7 nS |
 | transient path | MSB | triode | 144 | -104 | 764 nA |  | 5.47 uS |  | 10.6 uS |
 | transient path | MTP | off | -876 | 514 | 0.446 fA |  | 13.5 fS |  | 0.153 fS |
-| transient path | MTPL | triode | 118 | -150 | 0.448 fA |  | 3.12 fS |  | 366 uS |
+| transient path | MTPL | triode | 118 | -150 | 0.457 fA |  | 3.18 fS |  | 366 uS |
 
 VOUT is 1.200 V and x sits 269 mV below VIN. R2 carries 938 nA with 0.558 V across it, so it is 595 kohm against a target of 595 kohm.
 
@@ -103,6 +107,9 @@ VOUT is 1.200 V and x sits 269 mV below VIN. R2 carries 938 nA with 0.558 V acro
 | bias | MB2 | saturation | 144 | 955 | 479 nA |  | 4.93 uS |  | 5.17 nS |
 | bias | MB3 | saturation | 144 | 798 | 478 nA |  | 4.92 uS |  | 5.3 nS |
 | bias | M12 | saturation | 307 | 573 | 478 nA |  | 3.01 uS |  | 8.08 nS |
+| bias start-up | MSU | off | -506 | 467 | 0.198 fA |  | 5.29 fS |  | 0.0514 fS |
+| bias start-up | MSD | triode | 304 | -268 | 7.22 nA |  | 25.5 nS |  | 6.59 uS |
+| bias start-up | MSP | saturation | 71 | 1696 | 7.22 nA |  | 100 nS |  | 236 pS |
 | hold-off | MWA | saturation | 277 | 1553 | 53.2 nA |  | 353 nS |  | 765 pS |
 | hold-off | MNA | triode | 89 | -98 | 53.2 nA |  | 595 nS |  | 16.6 uS |
 | hold-off | MIP | triode | 915 | -797 | 1.92 pA |  | 1.84 pS |  | 52.2 uS |
@@ -119,7 +126,7 @@ VOUT is 1.200 V and x sits 269 mV below VIN. R2 carries 938 nA with 0.558 V acro
 | transient path | MB | saturation | 86 | 1645 | 763 nA |  | 12.6 uS |  | 38.7 nS |
 | transient path | MSB | triode | 144 | -104 | 764 nA |  | 5.47 uS |  | 10.6 uS |
 | transient path | MTP | off | -875 | 997 | 0.52 fA |  | 15.7 fS |  | 0.156 fS |
-| transient path | MTPL | triode | 118 | -150 | 0.53 fA |  | 3.69 fS |  | 366 uS |
+| transient path | MTPL | triode | 118 | -150 | 0.526 fA |  | 3.66 fS |  | 366 uS |
 
 VOUT is 1.200 V and x sits 288 mV below VIN. R2 carries 1.75 uA with 1.042 V across it, so it is 595 kohm against a target of 595 kohm.
 
@@ -157,7 +164,7 @@ The smallest |vds| - |vdsat| of each device on the saturation list over every co
 
 | device | smallest headroom (mV) | where |
 | --- | --- | --- |
-| M1 | 154 | fs_hot at 5 mA |
+| M1 | 154 | fs_hot at zero load |
 | M2 | 156 | fs_hot at 5 mA |
 | MT | 365 | sf_cold at zero load |
 | M3 | 799 | fs_hot at zero load |
