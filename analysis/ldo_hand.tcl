@@ -29,16 +29,7 @@ namespace eval ldohand {
 
 # Drain, gate, source and bulk of every MOS of a netlist, by device name
 proc ldohand::terminals {netlist} {
-    set terminals [dict create]
-    foreach line [split [spicerun::read_text $netlist] \n] {
-        if {[regexp {^X(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__[np]fet_} $line -> name d g s b]} {
-            dict set terminals $name [list $d $g $s $b]
-        }
-    }
-    if {![dict size $terminals]} {
-        error "ldo_hand: $netlist holds no MOS"
-    }
-    return $terminals
+    dict map {name instance} [ldoop::instances $netlist] {dict get $instance nodes}
 }
 
 # Further vectors of the operating point: the capacitance of each MIM array
@@ -211,12 +202,7 @@ proc ldohand::crossover {figures} {
 # as a fraction of the simulated value
 proc ldohand::agrees {hand simulated} {
     variable agreement
-    foreach value [list $hand $simulated] {
-        if {[ldoop::number $value "a compared value"] <= 0} {
-            error "ldo_hand: cannot compare '$hand' with '$simulated'"
-        }
-    }
-    return [expr {abs($hand - $simulated) <= $agreement * $simulated}]
+    ldoop::agrees $hand $simulated $agreement ldo_hand
 }
 
 # Low-frequency gain and its -3 dB frequency from a loop bench's Bode data

@@ -29,43 +29,6 @@ namespace eval ldonoise {
     variable bias_block xibias
 }
 
-# Kit MOS lines of a netlist by device name, each as its four nodes, model
-# and the rest of its line with continuations joined
-proc ldonoise::instances {netlist} {
-    set joined {}
-    foreach line [split [spicerun::read_text $netlist] \n] {
-        if {[string index $line 0] eq "+" && [llength $joined]} {
-            lset joined end "[lindex $joined end] [string range $line 1 end]"
-        } else {
-            lappend joined $line
-        }
-    }
-    set instances [dict create]
-    foreach line $joined {
-        if {[regexp {^X(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\w+)\s+(.*)$} \
-                $line -> name d g s b model rest]} {
-            dict set instances $name [dict create nodes [list $d $g $s $b] model $model rest [string trim $rest]]
-        }
-    }
-    if {![dict size $instances]} {
-        error "ldo_noise: $netlist holds no MOS"
-    }
-    return $instances
-}
-
-# The deck with its control block replaced by the given lines
-proc ldonoise::with_control {deck block path} {
-    set lines [split [spicerun::read_text $deck] \n]
-    set start [lsearch -exact $lines .control]
-    set end [lsearch -exact $lines .endc]
-    if {$start < 0 || $end < $start} {
-        error "ldo_noise: $deck has no control block"
-    }
-    spicerun::write_text $path [join [concat [lrange $lines 0 [expr {$start - 1}]] $block \
-        [lrange $lines [expr {$end + 1}] end]] \n]
-    return $path
-}
-
 # Vector of each port of the ldo subcircuit in a bench, from the ports of
 # the netlist and the bench's line of Xdut.  A port on ground is 0.
 proc ldonoise::ports {netlist deck} {
@@ -262,7 +225,8 @@ proc ldonoise::loop_at {path frequency} {
         if {[llength $fields] != 4} {
             error "ldo_noise: $path has the line '$line'"
         }
-        lassign $fields f db - deg
+        lassign $fields f db f_again deg
+        ldoop::number $f_again frequency
         lappend points [list [ldoop::number $f frequency] [ldoop::number $db "loop gain"] [ldoop::number $deg phase]]
     }
     foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
@@ -392,12 +356,7 @@ proc ldonoise::estimate {op noises closed} {
 # fraction of the bench's value
 proc ldonoise::agrees {hand bench} {
     variable agreement
-    foreach value [list $hand $bench] {
-        if {[ldoop::number $value "a compared value"] <= 0} {
-            error "ldo_noise: cannot compare '$hand' with '$bench'"
-        }
-    }
-    return [expr {abs($hand - $bench) <= $agreement * $bench}]
+    ldoop::agrees $hand $bench $agreement ldo_noise
 }
 
 # Runs every simulation in work and returns the estimate beside the bench
@@ -412,14 +371,14 @@ proc ldonoise::compare {work} {
     set netlist [file join $root build ldo ldo.spice]
     set deck [file join $root build ldo tb noise.spice]
     set corner [lindex [spicerun::corners [file join $root signoff ldo.limits.toml] [list $typical]] 0]
-    set instances [instances $netlist]
+    set instances [ldoop::instances $netlist]
     file delete -force $work
     file mkdir $work
 
     # The operating point, the loop gain, the bench and its summary
     set psrr [file join $root build ldo tb psrr.spice]
-    set op_bench [with_control $psrr [op_control $instances [ports $netlist $psrr]] [file join $work op.spice]]
-    set summary_bench [with_control $deck [summary_control $deck] [file join $work summary.spice]]
+    set op_bench [spicerun::with_control $psrr [op_control $instances [ports $netlist $psrr]] [file join $work op.spice]]
+    set summary_bench [spicerun::with_control $deck [summary_control $deck] [file join $work summary.spice]]
     set loop [file join $root build ldo tb loop.spice]
     set folders [dict create]
     dict set folders op [spicerun::prepare [file join $work op] \

@@ -57,22 +57,35 @@ namespace eval ldoop {
     }
 }
 
-# MOS of a netlist as a dict from device name to kit model
-proc ldoop::devices {netlist} {
-    set devices [dict create]
-    set n 0
+# Kit MOS of a netlist by device name, each as its four nodes, its model and
+# the rest of its line with continuations joined
+proc ldoop::instances {netlist} {
+    set joined {}
     foreach line [split [spicerun::read_text $netlist] \n] {
-        incr n
-        if {![regexp -nocase {^X} $line] || ![regexp {sky130_fd_pr__[np]fet} $line]} continue
-        if {![regexp {^X(\w+)(\s+\S+){4}\s+(sky130_fd_pr__[np]fet_\w+)\s} $line -> name - model]} {
-            error "ldo_op: $netlist line $n: cannot read the MOS '[string range $line 0 60]'"
+        if {[string index $line 0] eq "+" && [llength $joined]} {
+            lset joined end "[lindex $joined end] [string range $line 1 end]"
+        } else {
+            lappend joined $line
         }
-        dict set devices $name $model
     }
-    if {![dict size $devices]} {
+    set instances [dict create]
+    foreach line $joined {
+        if {![regexp -nocase {^X} $line] || ![regexp {sky130_fd_pr__[np]fet} $line]} continue
+        if {![regexp {^X(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\w+)\s+(.*)$} \
+                $line -> name d g s b model rest]} {
+            error "ldo_op: $netlist: cannot read the MOS '[string range $line 0 60]'"
+        }
+        dict set instances $name [dict create nodes [list $d $g $s $b] model $model rest [string trim $rest]]
+    }
+    if {![dict size $instances]} {
         error "ldo_op: $netlist holds no MOS"
     }
-    return $devices
+    return $instances
+}
+
+# MOS of a netlist as a dict from device name to kit model
+proc ldoop::devices {netlist} {
+    dict map {name instance} [instances $netlist] {dict get $instance model}
 }
 
 # Every MOS in exactly one group, and every grouped device in the netlist
@@ -185,16 +198,7 @@ proc ldoop::control {devices {extras {}}} {
 
 # The psrr bench with its control block replaced by ours
 proc ldoop::bench {psrr devices path {extras {}}} {
-    set lines [split [spicerun::read_text $psrr] \n]
-    set start [lsearch -exact $lines .control]
-    set end [lsearch -exact $lines .endc]
-    if {$start < 0 || $end < $start} {
-        error "ldo_op: $psrr has no control block"
-    }
-    set text [join [concat [lrange $lines 0 [expr {$start - 1}]] [control $devices $extras] \
-        [lrange $lines [expr {$end + 1}] end]] \n]
-    spicerun::write_text $path $text
-    return $path
+    spicerun::with_control $psrr [control $devices $extras] $path
 }
 
 # Run folders by corner and load
@@ -228,6 +232,17 @@ proc ldoop::number {value what} {
         error "ldo_op: $what is '$value', not a number"
     }
     return $value
+}
+
+# Whether a hand value lies within a share of the simulated one, both
+# numbers above zero
+proc ldoop::agrees {hand simulated share what} {
+    foreach value [list $hand $simulated] {
+        if {[number $value "a compared value"] <= 0} {
+            error "$what: cannot compare '$hand' with '$simulated'"
+        }
+    }
+    return [expr {abs($hand - $simulated) <= $share * $simulated}]
 }
 
 # Region from the magnitudes of vgs, vth, vds and vdsat.  A device below

@@ -38,6 +38,19 @@ proc spicerun::write_text {path text} {
     close $f
 }
 
+# A copy of a deck with its control block replaced by the given lines
+proc spicerun::with_control {deck block path} {
+    set lines [split [read_text $deck] \n]
+    set start [lsearch -exact $lines .control]
+    set end [lsearch -exact $lines .endc]
+    if {$start < 0 || $end < $start} {
+        error "spicerun: $deck has no control block"
+    }
+    write_text $path [join [concat [lrange $lines 0 [expr {$start - 1}]] $block \
+        [lrange $lines [expr {$end + 1}] end]] \n]
+    return $path
+}
+
 # Table rows of a limits file, such as [[corner]] or [[spec]], as dicts
 proc spicerun::rows {path kind} {
     set rows {}

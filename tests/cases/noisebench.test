@@ -277,11 +277,12 @@ test noisebench-loop-at {the loop gain at 100 Hz lies halfway in log frequency b
     ldonoise::loop_at [noisebench_file {"10 80 10 -10" "1000 40 1000 -90"} bode.dat] 100
 } -result {60.0 -50.0}
 
-test noisebench-loop-at-garbled {Bode data that stops short of 100 Hz, a short line or a word fails} -body {
+test noisebench-loop-at-garbled {Bode data that stops short of 100 Hz, a short line or a word in any field fails} -body {
     list [catch {ldonoise::loop_at [noisebench_file {"200 80 200 -10" "1000 40 1000 -90"} bode.dat] 100}] \
         [catch {ldonoise::loop_at [noisebench_file {"10 80 10" "1000 40 1000 -90"} bode.dat] 100}] \
-        [catch {ldonoise::loop_at [noisebench_file {"10 80 10 -10" "1000 x 1000 -90"} bode.dat] 100}]
-} -result {1 1 1}
+        [catch {ldonoise::loop_at [noisebench_file {"10 80 10 -10" "1000 x 1000 -90"} bode.dat] 100}] \
+        [catch {ldonoise::loop_at [noisebench_file {"10 80 10 -10" "1000 40 abc -90"} bode.dat] 100}]
+} -result {1 1 1 1}
 
 test noisebench-device-noise {a device run gives the device's total and flicker noise, and one without them fails} -body {
     set good [noisebench_file [list "frequency onoise.m.xm7.msky130_fd_pr__nfet_01v8 onoise.m.xm7.msky130_fd_pr__nfet_01v8.1overf onoise.m.xm7.msky130_fd_pr__nfet_01v8.id" \
