@@ -630,3 +630,10 @@ reviewer's runs.
        schematic gives 0 everywhere. The rows on the extracted LDO wait on
        ``unbuilt:ldo:layout``.
      - yes
+   * - V5
+     - Found later: a fixed 1 uA IBIAS, IBIAS removed after regulation, a res/cap crossing and
+       loads between sign-off points break rows or device ratings the documents called met.
+     - misses a row
+     - ``doc/ldo.md`` says so.
+     - ``signoff/pending`` lists both rows.
+     - yes

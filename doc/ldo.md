@@ -25,7 +25,9 @@ testbenches `dc`, `reg`, `dropout`, `loop`, `psrr`, `startup`, `load_step`, `lin
 the layout exists, `signoff` holds the schematic to every row through the row's `schematic` item,
 and the rows themselves stand in `signoff/pending`. Each bench feeds IBIAS from the corner's own
 source (`xschem/tb/ibias_source.sch`), 0.48 V over 480 kohm of `res_xhigh_po` with the kit's
-declared coefficient applied.
+declared coefficient applied. The LDO needs an IBIAS of this kind, one that tracks `res_xhigh_po`
+over process and temperature: with a fixed 1 uA it fails `pm` at the cold corners and `psrr_10k`
+at ff_hot.
 
 ### Elements
 
@@ -52,9 +54,12 @@ PMOS and NMOS current sources are units of W 1 um, L 4 um that carry 0.25 uA eac
 
 The hold-off switch MHOLD pulls n2 to VIN whenever no bias flows. Its gate hg is the output of the
 inverter MIP and MIN, whose input a is pulled up by the weak MWA (W 0.42 um, L 20 um) and pulled
-down by MNA from the IBIAS mirror. With no IBIAS, a sits at VIN and hg at VSS, so the switch holds
-the pass device off. Once IBIAS flows, MNA wins (53 nA against MWA at tt), hg rises to VIN and the
-switch turns off.
+down by MNA from the IBIAS mirror. At start-up, before IBIAS flows, a sits at VIN and hg at VSS, so
+the switch holds the pass device off. Once IBIAS flows, MNA wins (53 nA against MWA at tt), hg rises
+to VIN and the switch turns off. This state is for start-up only. The LDO has no power-down input,
+and once IBIAS has started it must flow for as long as VIN is up: with IBIAS removed, and for a
+moment after VIN returns from a short drop of VIN, IBIAS and VREF together, gb sits below VSS and
+MB and MSBR carry more than the rating of the kit's 1.8 V devices.
 
 The bias loop needs a start-up device. MB1 sinks its share of IBIAS from the PMOS diode MB2
 through the cascode MB1C, whose gate is vcn, and vcn comes from MB3, which pb drives. That loop
@@ -125,6 +130,7 @@ and system), the three faults included.
 | vout | 1.1993 V | 1.164 to 1.236 V | 35 mV | sf_cold, 5 mA |
 | vout_mc | 1.1763 V | 1.164 to 1.236 V | 12 mV | tt, 5 mA, sample 8 |
 | pm | 46.9 deg | 45 deg at least | 1.9 deg | sf_hot, zero load |
+| pm between the sign-off loads | least near 40 uA; with the drawn pass array in place of MPO it fails | 45 deg at least | almost none on the schematic | sf_hot, near 40 uA |
 | pm_mc | 47.3 deg | 45 deg at least | 2.3 deg | tt, 10 uA, sample 23 |
 | gm | 17.4 dB | 10 dB at least | 7.4 dB | sf_hot, 100 uA |
 | psrr_10k | -41.1 dB | -40 dB at most | 1.1 dB | sf_cold, 5 mA |
@@ -753,9 +759,12 @@ from xschem, whose IBIAS source is a slightly different network for the search, 
 
 ## Open items
 
-- There is no layout yet, so every binding row stands in `signoff/pending`. The schematic's margins
-  are narrow (1.1 dB of `psrr_10k`, 1.9 degrees of `pm`), and the layout's parasitics will take some
-  of them.
+- There is no layout yet, so every binding row stands in `signoff/pending`. At the nine corners and
+  the sign-off loads the schematic's margins are narrow (1.1 dB of `psrr_10k`, 1.9 degrees of `pm`),
+  and beyond them they run out: `psrr_10k` fails at ff_hot with the res/cap corner high at zero
+  load, and the `pm` margin is least between the sign-off loads, near 40 uA at sf_hot, where the
+  schematic has almost none and the drawn pass array in place of MPO fails the row. The layout's
+  parasitics will take from what is left.
 - The transient path misses `undershoot` (237.7 to 401.7 mV) and `overshoot` (142.5 to 230.2 mV),
   and on a rising VIN it oscillates near 20 MHz, which gives 180 to 361 mV on the stretch row
   `line_step`.
