@@ -632,8 +632,8 @@ reviewer's runs.
      - yes
    * - V5
      - Found later: a fixed 1 uA IBIAS, IBIAS removed after regulation, a res/cap crossing and
-       loads between sign-off points break rows or device ratings the documents called met.
+       loads between sign-off points break rows or ratings the documents called met.
      - misses a row
      - ``doc/ldo.md`` says so.
-     - ``signoff/pending`` lists both rows.
-     - yes
+     - No run of ours yet.
+     - no

@@ -26,7 +26,7 @@ the layout exists, `signoff` holds the schematic to every row through the row's 
 and the rows themselves stand in `signoff/pending`. Each bench feeds IBIAS from the corner's own
 source (`xschem/tb/ibias_source.sch`), 0.48 V over 480 kohm of `res_xhigh_po` with the kit's
 declared coefficient applied. The LDO needs an IBIAS of this kind, one that tracks `res_xhigh_po`
-over process and temperature: with a fixed 1 uA it fails `pm` at the cold corners and `psrr_10k`
+over process and temperature: with a fixed 1 uA it fails `pm` at ss_cold and sf_cold and `psrr_10k`
 at ff_hot.
 
 ### Elements
